@@ -1,0 +1,134 @@
+# ----------------------------------------------------------------------------
+# column.py   Whole-column decks for the command benches
+# ----------------------------------------------------------------------------
+"""Writes and runs decks of the whole column with its control in d_cosim.
+
+The decks match benches/frame.sp, with the sequencer's times and the initial
+loop node set by the caller.
+"""
+
+import os
+import subprocess
+from pathlib import Path
+
+from measure.linearity import MeasureError
+from measure.waveform import read_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+FIRST_EDGE = 2.5e-9
+
+
+def environment():
+    """Header, netlist, folder and corner of this command-bench run."""
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "period": float(os.environ["SIGNOFF_TCLK"]),
+        }
+    except KeyError as missing:
+        raise MeasureError(f"signoff did not set {missing}") from None
+
+
+def edge(cycle, period):
+    """Time of a rising clock edge at the clock source."""
+    return FIRST_EDGE + cycle * period
+
+
+def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e-9):
+    """A whole-column deck.
+
+    conversions holds (conv cycle, laser cycle, conv length in cycles, photon
+    delay after the laser edge) for each conversion. vloop presets the loop
+    node by .ic, in which case the supply starts settled.
+    """
+    period = run["period"]
+    conv = []
+    fire = []
+    photons = []
+    for start, laser, length, photon in conversions:
+        rise = edge(start, period) + 1e-9
+        fall = rise + length * period
+        conv += [f"{rise:.6e} 0", f"{rise + 50e-12:.6e} {supply}", f"{fall:.6e} {supply}", f"{fall + 50e-12:.6e} 0"]
+        fire_rise = edge(laser - 1, period) + 0.5e-9
+        fire_fall = edge(laser, period) + 0.5e-9
+        fire += [f"{fire_rise:.6e} 0", f"{fire_rise + 50e-12:.6e} {supply}",
+                 f"{fire_fall:.6e} {supply}", f"{fire_fall + 50e-12:.6e} 0"]
+        photons.append(edge(laser, period) + photon)
+
+    supply_source = f"pwl(0 0 {ramp:.4e} {supply})" if vloop is None else f"{supply}"
+    lines = [
+        "whole column with the control in d_cosim",
+        f'.include "{run["header"]}"',
+        f'.include "{run["netlist"]}"',
+        f'.include "{ROOT}/circuits/shrink_line.sp"',
+        f'.include "{ROOT}/circuits/radarcolumn.sp"',
+        f'.include "{ROOT}/benches/spad_pixel.sp"',
+        f".param vdd={supply}",
+        "",
+        "* ---- Supply and clock --------------------------------------------------",
+        f"vsupply supply 0 {supply_source}",
+        "rsupply supply vdd 0.5",
+        f"vclock  clock_source 0 pulse(0 {supply} {FIRST_EDGE:.4e} 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})",
+        "rclock  clock_source clock_in 100",
+        "xclock  clkcol clock_in vdd 0 sg13g2_buf_4",
+        "",
+        "* ---- Array sequencer ----------------------------------------------------",
+        f"vreset  reset_source 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {supply})",
+        "xreset  rst_n reset_source vdd 0 sg13g2_buf_1",
+        f"vconv   conv_source 0 pwl(0 0 {' '.join(conv)})",
+        "xconv   conv conv_source vdd 0 sg13g2_buf_1",
+        f"vfire   fire_source 0 pwl(0 0 {' '.join(fire)})",
+        "xfire   fire fire_source vdd 0 sg13g2_buf_1",
+        "",
+        "* ---- SPAD pixels on the stop line ---------------------------------------",
+    ]
+    pixels = []
+    for index, photon in enumerate(photons, start=1):
+        lines.append(f"xpixel{index} stop{index} vdd 0 spad_pixel t_photon={photon:.6e}")
+        pixels.append(f"stop{index}")
+    if len(pixels) == 1:
+        lines.append("xstopbuf stop stop1 vdd 0 sg13g2_buf_1")
+    elif len(pixels) == 2:
+        lines.append("xstopor stop stop1 stop2 vdd 0 sg13g2_or2_1")
+    else:
+        raise MeasureError("one or two conversions a deck")
+    lines += [
+        "cw_stop stop 0 20f",
+        "",
+        "* ---- Column and control -------------------------------------------------",
+        f'.include "{ROOT}/benches/column_control.inc"',
+        f'.model  control d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/tdc_control.vvp"] delay=1p',
+        "",
+    ]
+    if vloop is not None:
+        lines.append(f".ic v(xcol.vloop)={vloop:.6f}")
+    lines += [
+        f".tran 20p {stop:.6e} 0 200p",
+        ".save " + " ".join(vectors),
+        ".control",
+        "set xtrtol=7",
+        "set filetype=binary",
+        "run",
+        f"write {run['folder']}/{{name}}.raw " + " ".join(vectors),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(run, name, text):
+    """Runs one deck in the bench's folder and returns its vectors."""
+    path = run["folder"] / f"{name}.sp"
+    path.write_text(text.replace("{name}", name))
+    log = run["folder"] / f"{name}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
+                                cwd=run["folder"]).returncode
+    text = log.read_text()
+    if status != 0 or "Error" in text or "Timestep too small" in text:
+        raise MeasureError(f"ngspice failed on {path}, see {log}")
+    return read_raw(run["folder"] / f"{name}.raw")

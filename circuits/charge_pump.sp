@@ -1,0 +1,50 @@
+* ----------------------------------------------------------------------------
+* charge_pump.sp   Current-steering charge pump for the loop node
+* ----------------------------------------------------------------------------
+.subckt charge_pump up dn nbias pbias vloop vdd vss
+
+* full-swing complements
+xiup  upb   up    vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xiun  upb   up    vss vss sg13_lv_nmos w=0.3u l=0.13u
+xidp  dnb   dn    vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xidn  dnb   dn    vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* reduced gate rails
+* The switch gates swing only to these rails, so the ON switch keeps its tail
+* node a fixed Vgs away from its gate and stays in saturation at any vloop.
+xghs  vgh   pbias vdd vdd sg13_lv_pmos w=1u   l=2u
+xghd  vgh   vgh   vss vss sg13_lv_nmos w=0.15u l=6u      $ tail about 0.2 V above vss
+xglm  vgl   nbias vss vss sg13_lv_nmos w=1u   l=2u
+xgld  vgl   vgl   vdd vdd sg13_lv_pmos w=0.3u  l=4u      $ tail about 0.2 V below vdd
+xcgh  vgh   vss   cap_cmim w=10u l=10u
+xcgl  vdd   vgl   cap_cmim w=10u l=10u
+
+* rail-limited gate drivers
+* Each rail is reached through a transmission gate, because a single device
+* would stall a threshold short of a rail that sits near mid-supply.
+xaup  gupl  up    vdd  vdd sg13_lv_pmos w=0.3u l=0.13u
+xaln  gupl  up    vgl  vss sg13_lv_nmos w=0.3u l=0.13u
+xalp  gupl  upb   vgl  vdd sg13_lv_pmos w=0.3u l=0.13u
+xbup  gupd  upb   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u
+xbln  gupd  upb   vgl  vss sg13_lv_nmos w=0.3u l=0.13u
+xblp  gupd  up    vgl  vdd sg13_lv_pmos w=0.3u l=0.13u
+xchn  gdnl  dn    vgh  vss sg13_lv_nmos w=0.3u l=0.13u
+xchp  gdnl  dnb   vgh  vdd sg13_lv_pmos w=0.3u l=0.13u
+xcdn  gdnl  dnb   vss  vss sg13_lv_nmos w=0.3u l=0.13u
+xdhn  gdnd  dnb   vgh  vss sg13_lv_nmos w=0.3u l=0.13u
+xdhp  gdnd  dn    vgh  vdd sg13_lv_pmos w=0.3u l=0.13u
+xddn  gdnd  dn    vss  vss sg13_lv_nmos w=0.3u l=0.13u
+
+* up source and steering pair
+xups  tailu pbias vdd   vdd sg13_lv_pmos w=1u    l=2.5u $ longer than a unit to match the sink
+xupl  vloop gupl  tailu vdd sg13_lv_pmos w=0.5u  l=0.3u
+xupd  vss   gupd  tailu vdd sg13_lv_pmos w=0.5u  l=0.3u
+
+* down sink and steering pair
+xdns  taild nbias vss   vss sg13_lv_nmos w=1u    l=2u   $ one unit, about 0.28 uA at its low Vds
+xdnl  vloop gdnl  taild vss sg13_lv_nmos w=0.5u  l=0.3u
+xdnd  vdd   gdnd  taild vss sg13_lv_nmos w=0.5u  l=0.3u
+
+* estimated wire load, 0.2 fF/um x 50 um
+cwire vloop vss 10f
+.ends charge_pump

@@ -1,0 +1,164 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   Findings of the plan review and their cover
+.. ----------------------------------------------------------------------------
+
+===========================
+radarcolumn design review
+===========================
+
+1. Scope
+========
+
+The column plan was reviewed against the specification before design work began,
+by reviewers who had no part in the plan and who worked concrete cases by hand. A
+second reading of the plan added five cases later. Each finding below was checked
+against the plan's own numbers, and the plan was fixed where the finding held.
+
+2. First review
+===============
+
+The table lists each finding with its failing case, its severity, the fix, and the
+bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1.1
+     - The tap idles low and its buffer idles high, so a latch set by a high input is
+       set again as soon as its clear falls. Latch 32 reports a survivor in every slot
+       and every conversion reads k = 32.
+     - breaks function
+     - NAND set-reset latch set by the inverted tap (active low) and cleared by clr_n.
+       Latch 32 is set-dominant.
+     - shrink bench (the thermometer must follow the pulse width), frame conversions
+   * - 1.2
+     - In calibration the edge that starts the reference also clocks the end
+       flip-flop. If the data wins the race the reference is only Toff wide and the
+       loop never locks.
+     - breaks function
+     - The end flip-flop's data is enabled by the falling clock edge after the
+       starting edge in calibration, and before arm in conversion. The enable gate is
+       in both paths.
+     - frame lock row at every corner
+   * - 1.3
+     - With 32 s = T + delta the boundary code is s - delta wide, a DNL of
+       -31 delta / T. A one-sided delta of +0.5 LSB misses the DNL row once a stage
+       is 0.2 LSB off.
+     - breaks a row
+     - delta centred on zero within 23 ps. Toff is a replica of the tap buffer and
+       the latch's set path, so it tracks Wth.
+     - shrink bench (boundary code counted, delta_ps printed), dnl and inl rows
+   * - 1.4
+     - 400 cycles leave about 170 corrections. From a preset 2 ns fast the gap needs
+       200 corrections, and from 2 ns slow the first steps exceed 20 ps. A preset at a
+       fraction of the supply moves by 60 mV.
+     - breaks rows
+     - Preset from a replica of the follower and a starving device carrying the lock
+       current. Line length at the preset within 1 ns of lock, step at lock 11 to
+       13 ps.
+     - frame lock and step rows (step_ps over the whole run, line length at the preset
+       printed)
+   * - 1.5
+     - The pump acts while the next reference is in the line. With a slow follower the
+       next pulse sees less than half a correction and the limit cycle spans three
+       steps, 54 ps at an 18 ps step.
+     - breaks a row
+     - Step at lock 13 ps at most, vbias time constant 1 ns at most, no decoupling
+       above 0.3 pF.
+     - frame dither row over at least 40 slots, startup bench (tau_vbias_ns)
+   * - 1.6
+     - A slot launched one cycle before the laser edge sets taps 1 to 31 and ends on
+       the laser edge, and a clear of every latch can fall on the laser edge.
+     - breaks function
+     - No slot starts once conv is registered, conv leads the laser edge by five
+       cycles or more, a late conv is refused with err, and calibration resumes only
+       after the code is registered and conv is low.
+     - tdc_control testbench in both slot phases, frame conversion in the first
+       period
+   * - 1.7
+     - code = 32 Nc - k runs from 1 to 8192, and an 8-bit counter wraps on the 256th
+       edge.
+     - breaks function
+     - code = 32 (Nc - 1) + 31 - k, the window closes at the 257th edge, and -1 in the
+       first period is clamped to 0.
+     - tdc_control testbench, frame conversion near the end of the range
+   * - 1.8
+     - Three whole-column locks in the supply bench and faults that rerun long rows
+       brought the CI time to 238 of 240 CPU minutes.
+     - breaks the CI aim
+     - The supply bench starts from the lock voltage found by bisection, power has a
+       bench of its own, and faults aim at short rows.
+     - the CI run, with the run time of each bench in the README
+   * - 1.9
+     - About 35 free-running flip-flops took 250 uW of clock power and left 10 uW of
+       margin.
+     - degrades margin
+     - The counter and the output register are clock-gated with sg13g2_lgcp_1.
+     - power row
+   * - 1.10
+     - A 600 ns interval is a whole number of periods, so its stop lands next to a
+       fine-code boundary and dither alone can flip the code.
+     - degrades margin
+     - None to the test. The supply bench prints the stop's phase and the line length
+       beside the code move.
+     - supply row
+
+3. Second review
+================
+
+The second reading worked five cases through the plan. The table gives each case
+that held and its disposition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2.1
+     - A stop 1.282 us after the laser edge is taken before the 257th edge, and the
+       full result 8204 wraps to 12 in 13 bits with ovf clear. Nc - 1 = 256 also
+       wraps in an 8-bit counter.
+     - breaks function
+     - The counter keeps its carry. ovf is set whenever the full-width result exceeds
+       8191, and Nc = 257 with k = 32 gives 8191.
+     - tdc_control testbench, stops on both sides of 1.28 us
+   * - 2.2
+     - If cal or arm changes after a rising edge, the control signal and not the clock
+       edge sets the start latch, the reference is 0.3 ns short, and the code before
+       each boundary becomes 447 ps wide.
+     - breaks a row
+     - cal and arm change only on falling clock edges, so a rising clock edge always
+       starts the reference.
+     - tdc_control testbench (cal and arm change while the clock is low)
+   * - 2.3
+     - A stop less than the data path plus setup before a clock edge misses that edge.
+       With 260 ps of capture lead, code 31 is 260 ps wide and code 30 is 52 ps.
+     - breaks a row
+     - The end flip-flop's clock passes a replica of the stop's path, so the capture
+       lead is about the flip-flop's setup time, between 0 and s - delta.
+     - interval generator check of the capture lead; a sweep of stops across a clock
+       edge in the shrink bench is still to come
+   * - 2.4
+     - A dark count in the half cycle before the laser edge ends the pulse on the laser
+       edge, and a valid false code is given while the real echo is lost.
+     - breaks function
+     - A pulse ended by the laser edge or an earlier edge sets err and withholds valid.
+     - tdc_control testbench, stop before the laser edge
+   * - 2.5
+     - The DNL and INL rows use tap pulse widths and leave out the mismatch of each
+       latch's threshold, which moves each code transition by the difference of
+       neighbouring thresholds.
+     - breaks a row unseen
+     - Transitions to be taken from the latch outputs, or each latch's threshold
+       measured in the same mismatch sample.
+     - still open, listed in signoff/pending

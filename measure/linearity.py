@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------------
+# linearity.py   DNL and INL from code widths or histograms
+# ----------------------------------------------------------------------------
+"""Differential and integral nonlinearity of the fine codes.
+
+A code's width is the range of stop times that gives it. DNL is each width in
+units of the mean width, less one. INL is taken at the code transitions, as the
+running sum of DNL, so it is zero at both ends of the range.
+"""
+
+import math
+from pathlib import Path
+
+
+class MeasureError(ValueError):
+    """An input that cannot give a figure."""
+
+
+def _check_numbers(values, what):
+    values = list(values)
+    if not values:
+        raise MeasureError(f"{what}: no values")
+    for value in values:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{what}: not a finite number: {value!r}")
+    return values
+
+
+def fine_code_widths(shrinks_ps, delta_ps):
+    """Widths of the fine codes from the stage shrinks at lock.
+
+    The code that holds stops just before a clock edge is s1 - delta wide and
+    code k (1 to 31 latches set) is the shrink of the stage after tap k.
+    """
+    shrinks = _check_numbers(shrinks_ps, "shrinks")
+    if not math.isfinite(delta_ps):
+        raise MeasureError("delta is not a finite number")
+    widths = [shrinks[0] - delta_ps] + shrinks[1:]
+    if min(widths) <= 0:
+        raise MeasureError("a code has no width: the line is not locked")
+    return widths
+
+
+def dnl_inl(widths):
+    """DNL of each code and INL at each transition, in LSB of the mean width."""
+    widths = _check_numbers(widths, "widths")
+    if len(widths) < 2:
+        raise MeasureError("widths: at least two codes are needed")
+    if min(widths) < 0:
+        raise MeasureError("widths: a width is negative")
+    lsb = sum(widths) / len(widths)
+    if lsb <= 0:
+        raise MeasureError("widths: the codes have no total width")
+    dnl = [width / lsb - 1.0 for width in widths]
+
+    inl = [0.0]
+    for value in dnl:
+        inl.append(inl[-1] + value)
+    inl[-1] = 0.0
+    return dnl, inl
+
+
+def dnl_inl_from_histogram(counts):
+    """Code-density DNL and INL from hit counts of a uniform stop source."""
+    counts = _check_numbers(counts, "histogram")
+    if any(count < 0 or count != int(count) for count in counts):
+        raise MeasureError("histogram: counts must be whole and not negative")
+    if sum(counts) == 0:
+        raise MeasureError("histogram: no hits")
+    return dnl_inl(counts)
+
+
+def worst(values):
+    """The largest magnitude, keeping its sign out of the answer."""
+    values = _check_numbers(values, "values")
+    return max(abs(value) for value in values)
+
+
+def read_histogram(path):
+    """Hit counts from a file of 'code count' lines with a closing 'end N' line.
+
+    The closing line holds the number of codes, so a file cut short fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+
+    counts = {}
+    closed = None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if closed is not None:
+            raise MeasureError(f"{path}:{number}: text after the closing line")
+        try:
+            if words[0] == "end" and len(words) == 2:
+                closed = int(words[1])
+                continue
+            if len(words) != 2:
+                raise ValueError
+            code, count = int(words[0]), int(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable line: {line!r}") from None
+        if code in counts:
+            raise MeasureError(f"{path}:{number}: code {code} given twice")
+        counts[code] = count
+
+    if closed is None:
+        raise MeasureError(f"{path}: no closing line, the file is cut short")
+    if sorted(counts) != list(range(closed)):
+        raise MeasureError(f"{path}: codes 0 to {closed - 1} expected, found {len(counts)}")
+    return [counts[code] for code in range(closed)]
