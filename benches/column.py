@@ -71,6 +71,7 @@ def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e
         "* ---- Supply and clock --------------------------------------------------",
         f"vsupply supply 0 {supply_source}",
         "rsupply supply vdd 0.5",
+        "vcolumn vdd vdd_col 0",
         f"vclock  clock_source 0 pulse(0 {supply} {FIRST_EDGE:.4e} 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})",
         "rclock  clock_source clock_in 100",
         "xclock  clkcol clock_in vdd 0 sg13g2_buf_4",

@@ -2,13 +2,14 @@
 * column_control.inc   Column with tdc_control joined through d_cosim
 * ----------------------------------------------------------------------------
 * The including deck defines the model control (d_cosim with the path of the
-* compiled control) and drives clkcol, stop, rst_n, conv and fire.
+* compiled control), drives clkcol, stop, rst_n, conv and fire, and feeds the
+* column from vdd_col.
 
 * ---- Column ----------------------------------------------------------------
 xcol    clkcol stop preset_d cal_d arm_d clr_n_d clr_last_n_d up_d dn_d clk_ctl done
 +       q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 +       q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32
-+       vdd 0 radarcolumn
++       vdd_col 0 radarcolumn
 
 * ---- Control in d_cosim ----------------------------------------------------
 * Every bridge and the co-simulation carry their delay explicitly, because

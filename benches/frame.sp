@@ -23,6 +23,7 @@ frame: the whole column from power-up, lock, dither and two conversions
 * ---- Supply and clock ------------------------------------------------------
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.5
+vcolumn vdd vdd_col 0
 vclock  clock_source 0 pulse(0 {vdd} 2.5n 50p 50p {tclk/2-50p} {tclk})
 rclock  clock_source clock_in 100
 xclock  clkcol clock_in vdd 0 sg13g2_buf_4

@@ -14,9 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.linearity import MeasureError, dnl_inl, fine_code_widths, worst  # noqa: E402
 
 STAGES = 32
-BISECT_LOW = 0.70                  # V, pulse vanishes early
-BISECT_HIGH = 1.10                 # V, pulse survives the line
-BISECT_STEPS = 9                   # 0.8 mV, about 8 ps of line length
+BISECT_LOW = 0.40                  # V, pulse vanishes early
+BISECT_HIGH = 0.80                 # V, pulse survives the line
+BISECT_STEPS = 10                  # 0.4 mV, under 10 ps of line length
 EDGE = 0.8e-9                      # first rising clock edge, after the clear
 SETTLE = 3.5e-9                    # after E1, latch 32 resolved
 SETTLE_SLOW = 6.0e-9               # the same at slow process
@@ -24,7 +24,7 @@ WIDE = 0.5e-9                      # added clock period of the wide run
 THERM_CODES = (6.5, 22.5)          # stop times of the polarity check, in LSB
 
 
-def deck(header, netlist, root, vdd, period, settle):
+def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=None, high=None, lock_only=False):
     half = vdd / 2
     taps = ["pulse"] + [f"xl.tap{j}" for j in range(1, STAGES + 1)]
     outputs = " ".join(f"q{j}" for j in range(1, STAGES + 1))
@@ -33,6 +33,22 @@ def deck(header, netlist, root, vdd, period, settle):
     wide_stop = EDGE + wide_period + settle
     therm_stop = EDGE + period + settle
 
+    low = BISECT_LOW if low is None else low
+    high = BISECT_HIGH if high is None else high
+    if drive == "vbias":
+        knob = [
+            "* The real follower has about 1 ns of time constant on 0.3 pF.",
+            "vb    vbs   0 {vb}",
+            "rb    vbs   vbias 3k",
+        ]
+    else:
+        knob = [
+            "* loop node held, follower and bias in transistors",
+            "vb    vloop 0 {vb}",
+            "xref  nbias pbias vdd 0 bias_ref",
+            "xfol  vloop vbias pbias vdd 0 vbias_buffer",
+        ]
+
     lines = [
         "shrink line lock and linearity",
         f'.include "{header}"',
@@ -40,12 +56,10 @@ def deck(header, netlist, root, vdd, period, settle):
         f'.include "{root}/circuits/shrink_line.sp"',
         "",
         "* ---- Sources ---------------------------------------------------------------",
-        f".param vb={BISECT_LOW} per={period} cal_level={vdd} tstop=1",
+        f".param vb={low} per={period} cal_level={vdd} tstop=1",
         "vdd   vdd   0 {vdd}",
         "",
-        "* The real follower has about 1 ns of time constant on 0.3 pF.",
-        "vb    vbs   0 {vb}",
-        "rb    vbs   vbias 3k",
+        *knob,
         "",
         "* control through kit buffers",
         f"vclk  clks  0 pulse(0 {{vdd}} {EDGE} 50p 50p {{per/2 - 50p}} {{per}})",
@@ -63,7 +77,9 @@ def deck(header, netlist, root, vdd, period, settle):
         "xg    clk stop cal arm pulse done vdd 0 interval_gen",
         f"xl    pulse vbias clr_n clr_n {outputs} vdd 0 shrink_line",
         "",
-        ".option method=gear reltol=1e-4",
+        "* The operating point fails at ss_cold on nodes between series devices.",
+        "* A 1 Tohm shunt on every node lets it converge and leaks under 1 pA.",
+        ".option method=gear reltol=1e-4 rshunt=1e12",
         "",
         ".control",
         "",
@@ -79,8 +95,8 @@ def deck(header, netlist, root, vdd, period, settle):
         "let tf1 = 0",
         "let tstop0 = 0",
         "let tstop1 = 0",
-        f"let low = {BISECT_LOW}",
-        f"let high = {BISECT_HIGH}",
+        f"let low = {low}",
+        f"let high = {high}",
         "let step = 0",
         f"while step < {BISECT_STEPS}",
         "  let middle = (low + high) / 2",
@@ -101,6 +117,10 @@ def deck(header, netlist, root, vdd, period, settle):
         "let vlock = (low + high) / 2",
         "echo vlock = $&vlock",
         "",
+    ]
+    if lock_only:
+        return "\n".join(lines + [".endc", ".end", ""])
+    lines += [
         "* ---- Widths at the lock point ------------------------------------------------",
         "* At lock the pulse is a runt near tap 32, so every width comes from a",
         "* reference pulse made wider by a longer clock period. The shrink of a",
@@ -238,6 +258,9 @@ def main():
         print(f"therm{index}_k = {k}")
         print(f"therm{index}_k_expected = {expected}")
     print(f"therm_ok = {therm_ok}")
+    if not therm_ok:
+        print("shrink: the latches do not follow the pulse width", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -6,7 +6,7 @@
 * core loop
 xm1  sense1 nbias vss    vss sg13_lv_nmos w=1u   l=2u m=4  $ unit device of every NMOS mirror
 xm2  pbias  sense1 nbias vss sg13_lv_nmos w=4u   l=2u
-xr   nbias  vss  vss rppd w=0.5u l=350u
+xr   nbias  vss  vss rppd w=0.5u l=350u           $ about 180 kOhm, rppd for its small corner spread
 xm3  pbias  pbias vdd    vdd sg13_lv_pmos w=1u   l=2u m=4  $ unit device of every PMOS mirror
 xm4  sense1 pbias vdd    vdd sg13_lv_pmos w=1u   l=2u m=4
 

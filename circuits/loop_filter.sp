@@ -9,15 +9,16 @@ xcap  vloop vss cap_cmim w=35.6u l=35.6u                  $ 1.9 pF, 0.73 mV a co
 xmr   pdrain  nbias  mref vss sg13_lv_nmos w=1u l=2u m=4
 xmrs  mref    preset vss  vss sg13_lv_nmos w=1u l=0.13u
 xpd   pdrain  pdrain vdd  vdd sg13_lv_pmos w=1u l=2u m=4
-xpa   arep    pdrain vdd  vdd sg13_lv_pmos w=1u l=2u m=68  $ three lock currents plus follower replica
+xpa   arep    pdrain vdd  vdd sg13_lv_pmos w=1u l=2u m=52  $ three lock currents plus follower replica
 
 * starving device and follower replicas
 * Three starving devices and one follower finger carry scaled currents.
-* The lower output resistance settles the 2 pF loop node within the start-up
+* The lower output resistance settles the 1.9 pF loop node within the start-up
 * budget, and the replica draws current only during preset.
-xst   arep    arep   vss  vss sg13_lv_nmos w=0.4u l=2.5u m=3  $ same as the line's starving device
+xsr   arep    vdd    strep vss sg13_lv_nmos w=0.4u l=0.13u m=3  $ the stage's input switch, held on
+xst   strep   arep   vss  vss sg13_lv_nmos w=0.9u l=2.5u m=3  $ same as the line's starving device
 xrf   vpre    vpre   arep arep sg13_lv_pmos w=5u l=0.13u      $ one follower finger at 7 of 54/8 units
-xrfm  vpre    nbias  rsink vss sg13_lv_nmos w=1u l=2u m=7
+xrfm  vpre    nbias  rsink vss sg13_lv_nmos w=1u l=2u m=12
 xrfs  rsink   preset vss  vss sg13_lv_nmos w=1u l=0.13u
 
 * preset switch

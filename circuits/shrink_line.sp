@@ -37,6 +37,11 @@ xs30 tap29 tap30 vbias vdd vss shrink_stage
 xs31 tap30 tap31 vbias vdd vss shrink_stage
 xs32 tap31 tap32 vbias vdd vss shrink_stage
 
+* Dummy stage at the row end. It loads tap32 as every other tap is loaded,
+* so the last stage shrinks like the rest.
+xs33 tap32 tap33 vbias vdd vss shrink_stage
+cw_tap33 tap33 vss 2f
+
 * tap latches
 xl1  tap1  clr_n      q1  vdd vss tap_latch
 xl2  tap2  clr_n      q2  vdd vss tap_latch

@@ -1,0 +1,67 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst   Design failures met and their fixes
+.. ----------------------------------------------------------------------------
+
+===================================
+radarcolumn design failures
+===================================
+
+Each note gives what failed, its cause and its fix, in the order in which the
+failures were met. Figures name the bench and corner that showed them, and all
+come from the schematic.
+
+1. No lock point at ss_hot
+==========================
+
+With the starving device at W = 0.4 um and L = 2.5 um, the shrink bench found no
+lock point at ss_hot. The reference still vanished at vbias = 1.10 V, above the
+1.08 V supply, where each stage shrank by 208 ps. The stack of the input switch and
+the long starving device sets a floor under the shrink at the slow corner, which lies
+above 156 ps at that size. The starving device was widened to 0.9 um and the input
+switch to 0.4 um. The shrink bench then locked at 0.509 V (ff_cold), 0.536 V (tt) and
+0.624 V (ss_hot), so the follower and the pump work over a narrow range of the loop
+node.
+
+2. Preset replica off after the stage change
+============================================
+
+The replica of the starving device in loop_filter still had the old width, so the
+preset put the line far from lock. A first replica at the new width gave 0.66 V at
+ss_hot against a lock point of 0.82 V with an intermediate stage size, because the
+stage's series switch was not in the replica. The replica now holds the input switch,
+held on, above three starving devices, and its current was set so that vbias at the
+preset sits near the lock point at tt. Its tracking at the other corners is printed
+by the startup and frame benches.
+
+3. Pulse start delayed by the pulse gate
+========================================
+
+With pulse = start AND NOT end, the reference carried about 310 ps of offset and
+delta was above +100 ps, against the 23 ps budget. The rising edge now comes from a
+launch flip-flop clocked through a replica of the enable gate, and the offset is two
+replicas of the tap buffer and latch set path. delta at tt is now within the budget in
+the shrink bench.
+
+4. Latch threshold raised by the output wire
+============================================
+
+With q taken straight from the NAND latch, the 10 fF wire to the encoder slowed the
+latch, and the set threshold at tap 32 reached about 210 ps. q is now driven by an
+inverter from the latch's other node.
+
+5. Last stage shrinks less than the rest
+========================================
+
+Tap 32 drove only its latch, so the last stage saw a lighter load and shrank by 128 to
+143 ps against about 156 ps elsewhere. This was the largest DNL term. A dummy stage
+now loads tap 32, as every other tap is loaded.
+
+6. Frame run too slow for CI
+============================
+
+The first frame run took 4.3 CPU minutes for 400 ns of the column. Two causes were
+found. A transient step of 5 ps made ngspice take 5 ps as its largest step, and the
+d_cosim bridges made XSPICE cut trtol to 1 for the whole circuit. The frame now runs
+with a largest step of 200 ps and with trtol restored to 7 by set xtrtol. Against the
+slow run, the reference widths moved by less than 1 ps, and the run took half the CPU
+time.
