@@ -5,14 +5,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all rtl test pytest signoff frame shrink startup supply power
+.PHONY: all test pytest signoff frame shrink startup supply power
 
 all: rtl
 
 include rtl/rtl.mk
 
 # Sign-off of every configuration
-test: rtl pytest signoff
+test: rtl pytest tb signoff
 
 pytest:
 	python3 -m pytest -q

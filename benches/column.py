@@ -37,7 +37,7 @@ def edge(cycle, period):
     return FIRST_EDGE + cycle * period
 
 
-def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e-9):
+def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e-9, control="tdc_control.vvp"):
     """A whole-column deck.
 
     conversions holds (conv cycle, laser cycle, conv length in cycles, photon
@@ -101,7 +101,7 @@ def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e
         "",
         "* ---- Column and control -------------------------------------------------",
         f'.include "{ROOT}/benches/column_control.inc"',
-        f'.model  control d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/tdc_control.vvp"] delay=1p',
+        f'.model  control d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/{control}"] delay=1p',
         "",
     ]
     if vloop is not None:

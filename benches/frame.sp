@@ -12,10 +12,10 @@ frame: the whole column from power-up, lock, dither and two conversions
 * end of the range.
 .param ramp    = 100n
 .param release = 300n
-.param conv1   = {2.5n + 560*tclk + 1n}
-.param laser1  = {2.5n + 566*tclk}
-.param conv2   = {2.5n + 600*tclk + 1n}
-.param laser2  = {2.5n + 606*tclk}
+.param conv1   = {2.5n + 500*tclk + 1n}
+.param laser1  = {2.5n + 506*tclk}
+.param conv2   = {2.5n + 540*tclk + 1n}
+.param laser2  = {2.5n + 546*tclk}
 .param photon1 = {laser1 + 2.0n}
 .param photon2 = {laser2 + 1279.3n}
 .param stoptime = {laser2 + 1300n}

@@ -34,11 +34,12 @@ def main():
     # Laser edges and conversion windows
     clock_rises = crossings(time, node("v(clkcol)"), half, "rise")
     fires = crossings(time, node("v(fire)"), half, "rise")
-    convs = pulses(time, node("v(conv)"), half)
+    convs = crossings(time, node("v(conv)"), half, "rise")
     if len(fires) != 2 or len(convs) != 2:
         raise MeasureError(f"{len(fires)} fire pulses and {len(convs)} conv pulses, two of each expected")
     lasers = [clock_rises[clock_rises > fire][0] for fire in fires]
-    busy = [(start, start + width + 10 * period) for start, width in convs]
+    ends = list(crossings(time, node("v(conv)"), half, "fall")) + [time[-1]]
+    busy = [(start, ends[index] + 10 * period) for index, start in enumerate(convs)]
 
     # References and line length
     line_in = pulses(time, node("v(xcol.pulse)"), half)
@@ -52,10 +53,15 @@ def main():
     locked = lock_time(marked)
     spread, mean = dither(lengths, locked, busy[0][0])
 
+    # The first reference runs at the preset before any correction, and the
+    # line's own switching then shifts vbias. step_ps counts that change too,
+    # and correction_step_ps leaves it out.
     print(f"preset_line_ns = {lengths[0][1] * 1e9:.4f}")
+    print(f"release_shift_ps = {(lengths[1][1] - lengths[0][1]) * 1e12:.2f}")
     print(f"lock_cycles = {locked / period:.1f}")
     print(f"dither_ps = {spread * 1e12:.2f}")
     print(f"step_ps = {largest_step(lengths) * 1e12:.2f}")
+    print(f"correction_step_ps = {largest_step(lengths[1:]) * 1e12:.2f}")
     print(f"lsb_ps = {mean / 32 * 1e12:.2f}")
     print(f"dither_slots = {sum(1 for t, _ in lengths if locked <= t < busy[0][0])}")
 

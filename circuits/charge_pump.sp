@@ -36,12 +36,12 @@ xdhp  gdnd  dn    vgh  vdd sg13_lv_pmos w=0.3u l=0.13u
 xddn  gdnd  dn    vss  vss sg13_lv_nmos w=0.3u l=0.13u
 
 * up source and steering pair
-xups  tailu pbias vdd   vdd sg13_lv_pmos w=1u    l=2.5u $ longer than a unit to match the sink
+xups  tailu pbias vdd   vdd sg13_lv_pmos w=1u    l=7.5u $ a third of a unit, matched to the sink
 xupl  vloop gupl  tailu vdd sg13_lv_pmos w=0.5u  l=0.3u
 xupd  vss   gupd  tailu vdd sg13_lv_pmos w=0.5u  l=0.3u
 
 * down sink and steering pair
-xdns  taild nbias vss   vss sg13_lv_nmos w=1u    l=2u   $ one unit, about 0.28 uA at its low Vds
+xdns  taild nbias vss   vss sg13_lv_nmos w=1u    l=11u  $ about 0.1 uA, matched to the source
 xdnl  vloop gdnl  taild vss sg13_lv_nmos w=0.5u  l=0.3u
 xdnd  vdd   gdnd  taild vss sg13_lv_nmos w=0.5u  l=0.3u
 

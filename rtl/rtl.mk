@@ -20,10 +20,20 @@ endef
 
 .PHONY: rtl tb
 
-rtl: $(BUILD)/tdc_control.vvp
+rtl: $(BUILD)/tdc_control.vvp $(BUILD)/tdc_control_gates.vvp
 
 $(BUILD)/tdc_control.vvp: rtl/tdc_control_cosim.sv $(RTL)
 	$(call compile,tdc_control_cosim,rtl/tdc_control_cosim.sv $(RTL))
+
+# The power bench runs the gate-level netlist, so that its activity dump
+# names the nets that OpenSTA times.
+$(BUILD)/tdc_control_gates.vvp: rtl/tdc_control_cosim.sv $(BUILD)/tdc_control_synth.v
+	$(call compile,tdc_control_cosim,-DDUMP_ACTIVITY rtl/tdc_control_cosim.sv $(BUILD)/tdc_control_synth.v)
+
+# Gate-level netlist for the power bench, typical library
+$(BUILD)/tdc_control_synth.v: rtl/synth.tcl $(RTL)
+	@mkdir -p $(BUILD)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth.log -c rtl/synth.tcl
 
 $(BUILD)/tdc_control_tb.vvp: tb/tdc_control_tb.sv $(RTL)
 	$(call compile,tdc_control_tb,tb/tdc_control_tb.sv $(RTL))

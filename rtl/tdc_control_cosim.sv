@@ -38,4 +38,12 @@ module tdc_control_cosim (
         .preset     (dout[22])
     );
 
+    // activity dump for the power bench's OpenSTA run
+`ifdef DUMP_ACTIVITY
+    initial begin
+        $dumpfile("tdc_control.vcd");
+        $dumpvars(0, control);
+    end
+`endif
+
 endmodule
