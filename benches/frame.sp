@@ -51,7 +51,7 @@ cw_stop stop 0 20f                                $ wire load, 0.2 fF/um x 100 u
 .tran 20p {stoptime} 0 200p
 .save v(clkcol) v(fire) v(conv) v(stop) v(valid) v(ovf) v(err)
 +     v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
-+     v(xcol.pulse) v(xcol.xline.tap24) v(xcol.up) v(xcol.dn) v(xcol.vloop) v(xcol.vbias)
++     v(xcol.pulse) v(xcol.xline.tap16) v(xcol.up) v(xcol.dn) v(xcol.vloop) v(xcol.vbias)
 
 .control
 * The bridges make XSPICE cut trtol to 1 for the whole circuit, which doubles
@@ -60,6 +60,6 @@ cw_stop stop 0 20f                                $ wire load, 0.2 fF/um x 100 u
 set xtrtol=7
 set filetype=binary
 run
-write frame.raw v(clkcol) v(fire) v(conv) v(stop) v(valid) v(ovf) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(xcol.pulse) v(xcol.xline.tap24) v(xcol.up) v(xcol.dn) v(xcol.vloop) v(xcol.vbias)
+write frame.raw v(clkcol) v(fire) v(conv) v(stop) v(valid) v(ovf) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(xcol.pulse) v(xcol.xline.tap16) v(xcol.up) v(xcol.dn) v(xcol.vloop) v(xcol.vbias)
 .endc
 .end

@@ -15,7 +15,8 @@ from measure.linearity import MeasureError  # noqa: E402
 from measure.loop import decisions, dither, largest_step, line_lengths, lock_time  # noqa: E402
 from measure.waveform import crossings, pulses, read_raw  # noqa: E402
 
-TAP = 24
+TAP = 16
+TAP_LIMIT = 5.3e-9 * 32 / TAP     # longest line whose reference reaches the tap
 
 
 def main():
@@ -55,9 +56,16 @@ def main():
 
     # The first reference runs at the preset before any correction, and the
     # line's own switching then shifts vbias. step_ps counts that change too,
-    # and correction_step_ps leaves it out.
-    print(f"preset_line_ns = {lengths[0][1] * 1e9:.4f}")
-    print(f"release_shift_ps = {(lengths[1][1] - lengths[0][1]) * 1e12:.2f}")
+    # and correction_step_ps leaves it out. Steps to or from a reference that
+    # died before the tap are not measured, and their number is printed.
+    first, second = lengths[0][1], lengths[1][1]
+    if first is None:
+        print(f"preset_line_over_ns = {TAP_LIMIT * 1e9:.1f}")
+    else:
+        print(f"preset_line_ns = {first * 1e9:.4f}")
+    if first is not None and second is not None:
+        print(f"release_shift_ps = {(second - first) * 1e12:.2f}")
+    print(f"unmeasured_references = {sum(1 for _, length in lengths if length is None)}")
     print(f"lock_cycles = {locked / period:.1f}")
     print(f"dither_ps = {spread * 1e12:.2f}")
     print(f"step_ps = {largest_step(lengths) * 1e12:.2f}")

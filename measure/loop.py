@@ -12,7 +12,8 @@ def line_lengths(references, tap_pulses, tap, stages=32, window=8e-9):
     references and tap_pulses are (start, width) lists. The pulse at the tap is the
     first one that starts after the reference and within window. The shrink of the
     first stages is scaled up to the whole line, which keeps the measurement clear of
-    the runt that the last taps see at lock.
+    the runt that the last taps see at lock. A reference that dies before the tap
+    has no length (None): the line is then longer than the tap can measure.
     """
     if not 0 < tap <= stages:
         raise MeasureError(f"tap {tap} is not on a line of {stages} stages")
@@ -21,8 +22,9 @@ def line_lengths(references, tap_pulses, tap, stages=32, window=8e-9):
     for start, width in references:
         later = np.nonzero((starts > start) & (starts < start + window))[0]
         if later.size == 0:
-            raise MeasureError(f"the reference at {start * 1e9:.3f} ns never reached tap {tap}")
-        found.append((start, (width - tap_pulses[later[0]][1]) * stages / tap))
+            found.append((start, None))
+        else:
+            found.append((start, (width - tap_pulses[later[0]][1]) * stages / tap))
     return found
 
 
@@ -47,6 +49,8 @@ def lock_time(marked):
 def dither(lengths, start, stop, least=40):
     """Peak-to-peak line length of the references between start and stop."""
     window = [length for time, length in lengths if start <= time < stop]
+    if None in window:
+        raise MeasureError("a reference after lock died before the measuring tap")
     if len(window) < least:
         raise MeasureError(f"{len(window)} references after lock, {least} needed")
     return max(window) - min(window), float(np.mean(window))
@@ -54,7 +58,9 @@ def dither(lengths, start, stop, least=40):
 
 def largest_step(lengths):
     """Largest change of line length between consecutive references."""
-    if len(lengths) < 2:
-        raise MeasureError("fewer than two references")
-    values = np.array([length for _, length in lengths])
-    return float(np.max(np.abs(np.diff(values))))
+    values = [length for _, length in lengths]
+    steps = [abs(after - before) for before, after in zip(values, values[1:])
+             if before is not None and after is not None]
+    if not steps:
+        raise MeasureError("fewer than two measured references in a row")
+    return max(steps)

@@ -25,9 +25,20 @@ def test_tap_pulse_is_matched_to_its_own_reference():
     assert lengths[1][1] - lengths[0][1] == pytest.approx(200 * PS * 32 / 24)
 
 
-def test_lost_reference_fails():
-    with pytest.raises(MeasureError, match="never reached"):
-        line_lengths([(10 * NS, 5 * NS)], [(30 * NS, 1 * NS)], tap=24)
+def test_lost_reference_has_no_length():
+    lengths = line_lengths([(10 * NS, 5 * NS)], [(30 * NS, 1 * NS)], tap=24)
+    assert lengths == [(10 * NS, None)]
+
+
+def test_dither_with_a_lost_reference_fails():
+    lengths = [(t * NS, 5 * NS) for t in range(0, 500, 10)] + [(505 * NS, None)]
+    with pytest.raises(MeasureError, match="died"):
+        dither(lengths, 0, 1000 * NS)
+
+
+def test_step_skips_pairs_with_a_lost_reference():
+    lengths = [(0, None), (10 * NS, 5000 * PS), (20 * NS, 5010 * PS), (30 * NS, None), (40 * NS, 4900 * PS)]
+    assert largest_step(lengths) == pytest.approx(10 * PS)
 
 
 def test_lock_at_first_reversal():
