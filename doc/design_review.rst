@@ -139,15 +139,18 @@ that held and its disposition.
      - breaks a row
      - cal and arm change only on falling clock edges, so a rising clock edge always
        starts the reference.
-     - tdc_control testbench (cal and arm change while the clock is low)
+     - tdc_control testbench (cal and arm change while the clock is low), frame lock
+       row
    * - 2.3
      - A stop less than the data path plus setup before a clock edge misses that edge.
        With 260 ps of capture lead, code 31 is 260 ps wide and code 30 is 52 ps.
      - breaks a row
      - The end flip-flop's clock passes a replica of the stop's path, so the capture
        lead is about the flip-flop's setup time, between 0 and s - delta.
-     - interval generator check of the capture lead; a sweep of stops across a clock
-       edge in the shrink bench is still to come
+     - benches/line_check.sp measured a capture lead of 49 ps at tt, 34 ps at ff_cold
+       and 91 ps at ss_hot, before the stage was resized; a sweep of stops across a
+       clock edge in the shrink bench is still to come and is listed in
+       signoff/pending
    * - 2.4
      - A dark count in the half cycle before the laser edge ends the pulse on the laser
        edge, and a valid false code is given while the real echo is lost.

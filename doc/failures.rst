@@ -65,3 +65,41 @@ d_cosim bridges made XSPICE cut trtol to 1 for the whole circuit. The frame now 
 with a largest step of 200 ps and with trtol restored to 7 by set xtrtol. Against the
 slow run, the reference widths moved by less than 1 ps, and the run took half the CPU
 time.
+
+7. Charge-pump step three times the budget
+==========================================
+
+With the pump at 0.29 uA the frame bench at tt showed corrections of about 36 ps of
+line length against the 11 to 13 ps budget, and a dither of 67 ps. The wider starving
+device runs at a lower overdrive, where the line moves about 50 ps per mV of vbias.
+Both pump currents were cut to about 0.1 uA by longer mirror devices (source
+L = 7.5 um, sink L = 11 um). The next frame run at tt gave corrections of 8 to 15 ps
+in the locked state and a dither of 31 ps.
+
+8. Line length rings when the line starts switching
+===================================================
+
+The first reference after the preset release, and the first after a conversion, see
+vbias as it sits with the line idle. Once the line switches, the starving devices'
+gate-drain charge moves vbias by a few mV, and the first three references at tt
+differ by 100, 47 and 30 ps. The step row counts these changes, so it is not met. A
+stiffer vbias (more follower current or the permitted 0.3 pF of decoupling) is the
+next attempt.
+
+9. Preset far from lock at the slow corners
+===========================================
+
+The replica preset sits 15 mV above the lock voltage at tt and 7 mV above at ff_cold,
+but about 40 mV below it at ss_hot and ss_cold, where the bias current falls short of
+the lock current. The line at the preset was 6.4 ns at ss_cold, and at ss_hot the
+reference died before tap 24. The replica current does not yet track the current the
+stage needs at the slow corners.
+
+10. Column power over the limit
+===============================
+
+The power bench at tt gave 199 uW for the analog column and 329 uW for tdc_control,
+528 uW in all against 500 uW. OpenSTA, with the activity of the gate-level control in
+the same run, puts 11 to 17 uW on each of the 20 flip-flops that run on the free
+clock, about twice the 7 uW that the plan assumed. The counter and the output
+register, which are clock-gated, take under 0.1 uW each.
