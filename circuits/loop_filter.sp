@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 .subckt loop_filter vloop preset nbias vdd vss
 
-xcap  vloop vss cap_cmim w=35.6u l=35.6u                  $ 1.9 pF, 0.73 mV a correction
+xcap  vloop vss cap_cmim w=35.6u l=35.6u                  $ 1.9 pF, about 0.26 mV a correction
 
 * local PMOS mirror, on only while preset is high
 xmr   pdrain  nbias  mref vss sg13_lv_nmos w=1u l=2u m=4
@@ -17,7 +17,7 @@ xpa   arep    pdrain vdd  vdd sg13_lv_pmos w=1u l=2u m=52  $ three lock currents
 * budget, and the replica draws current only during preset.
 xsr   arep    vdd    strep vss sg13_lv_nmos w=0.4u l=0.13u m=3  $ the stage's input switch, held on
 xst   strep   arep   vss  vss sg13_lv_nmos w=0.9u l=2.5u m=3  $ same as the line's starving device
-xrf   vpre    vpre   arep arep sg13_lv_pmos w=5u l=0.13u      $ one follower finger at 7 of 54/8 units
+xrf   vpre    vpre   arep arep sg13_lv_pmos w=5u l=0.13u      $ one follower finger at 12 of 100/8 units
 xrfm  vpre    nbias  rsink vss sg13_lv_nmos w=1u l=2u m=12
 xrfs  rsink   preset vss  vss sg13_lv_nmos w=1u l=0.13u
 

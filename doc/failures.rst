@@ -73,8 +73,9 @@ With the pump at 0.29 uA the frame bench at tt showed corrections of about 36 ps
 line length against the 11 to 13 ps budget, and a dither of 67 ps. The wider starving
 device runs at a lower overdrive, where the line moves about 50 ps per mV of vbias.
 Both pump currents were cut to about 0.1 uA by longer mirror devices (source
-L = 7.5 um, sink L = 11 um). The next frame run at tt gave corrections of 8 to 15 ps
-in the locked state and a dither of 31 ps.
+L = 7.5 um, sink L = 11 um). The next frame run at tt gave acquisition steps of about
+8 to 15 ps, with a few near 21 ps, and a dither of 31 ps. ff_cold still dithers by
+57 ps, with corrections of up to 33 ps there.
 
 8. Line length rings when the line starts switching
 ===================================================

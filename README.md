@@ -73,8 +73,10 @@ release, which sets step_ps at tt. The supply bench printed codes of 3842 at 1.0
 and 329 uW for tdc_control from OpenSTA, with the activity that the gate-level
 control dumped in the same run. The start-up bench prints a vbias time constant of
 1.22 ns at tt, 1.12 ns at ff_cold, 1.44 ns at ss_hot and 0.91 ns at ss_cold, against a
-budget of 1 ns. The reasons for each unmet row are in signoff/pending, and the design
-failures met on the way are in doc/failures.rst.
+budget of 1 ns. The planted start-up fault (tests/faults/bias_startup.patch), run apart from
+run A with `signoff sim` on a patched copy, took settle_ns to 630 ns at tt, 1.0 us at
+ss_hot, 397 ns at ff_cold and 2.2 us at ss_cold. The reasons for each unmet row are
+in signoff/pending, and the design failures met on the way are in doc/failures.rst.
 
 ## 3. Sign-off
 
