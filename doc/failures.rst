@@ -99,8 +99,8 @@ stage needs at the slow corners.
 10. Column power over the limit
 ===============================
 
-The power bench at tt gave 199 uW for the analog column and 329 uW for tdc_control,
-528 uW in all against 500 uW. OpenSTA, with the activity of the gate-level control in
+The power bench at tt gave 198 uW for the analog column and 329 uW for tdc_control,
+527 uW in all against 500 uW. OpenSTA, with the activity of the gate-level control in
 the same run, puts 11 to 17 uW on each of the 20 flip-flops that run on the free
 clock, about twice the 7 uW that the plan assumed. The counter and the output
 register, which are clock-gated, take under 0.1 uW each.

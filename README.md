@@ -42,40 +42,38 @@ kit standard-cell buffer in transistors.
 ## 2. Results
 
 All figures below come from the schematic, with estimated wire loads, since
-shrink_line is not drawn yet. Run A is `signoff run signoff/radarcolumn.toml` on a
-clean clone of commit 768be22 on 2026-12-21, and run B is the power bench of the
-same circuits at that date (`signoff sim signoff/radarcolumn.toml power --corner tt`,
-before the pump current change, which moves its analog figure by about 1 uW). A
-figure given for one corner comes from that corner's run. The table gives each row
-of the specification with its limit.
+shrink_line is not drawn yet. Run C is `.ci/run` on a clean clone of commit 001c204
+with an empty HOME on 2026-12-21, which ended in SIGNOFF OPEN. Run A is an earlier
+`signoff run signoff/radarcolumn.toml` on a clean clone of commit 768be22, with the
+same circuits, and gave the same figures. A figure given for one corner comes from
+that corner's run. The table gives each row of the specification with its limit.
 
 | Row | Limit | tt | ff_cold | ss_hot | ss_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
-| lsb_ps (frame) | 140.4 to 171.6 | 153.6 | 152.5 | no lock | no lock | A | pending |
-| lock_cycles (frame) | 400 | 166.6 | 322.5 | no lock | no lock | A | pending |
-| dither_ps (frame) | 50 | 37.6 | 56.8 | no lock | no lock | A | pending |
-| step_ps (frame) | 20 | 117.8 | 77.4 | no lock | no lock | A | pending |
-| interval_error_lsb (frame, tt) | 2 | 0.66 | | | | A | met |
-| interval_error_lsb (frame) | 2 | 0.66 | 0.45 | no lock | no lock | A | pending |
-| dnl_lsb (shrink, worst of 8) | 0.6 | 0.21 | 0.15 | 0.32 | 0.33 | A | met |
-| inl_lsb (shrink, worst of 8) | 1 | 0.43 | 0.59 | 0.48 | 0.52 | A | met |
-| settle_ns (startup) | 500 | 24.5 | 101.5 | 342.5 | 153.5 | A | met |
-| code_move_lsb (supply) | 1 | 0 | | | | A | met |
-| column_uw (power) | 500 | 527.9 | | | | B | pending |
-| dnl stretch | 0.3 | 0.21 | 0.15 | 0.32 | 0.33 | A | printed, missed at ss_hot and ss_cold |
+| lsb_ps (frame) | 140.4 to 171.6 | 153.6 | 152.5 | no lock | no lock | C | pending |
+| lock_cycles (frame) | 400 | 166.6 | 322.5 | no lock | no lock | C | pending |
+| dither_ps (frame) | 50 | 37.6 | 56.8 | no lock | no lock | C | pending |
+| step_ps (frame) | 20 | 117.8 | 77.4 | no lock | no lock | C | pending |
+| interval_error_lsb (frame, tt) | 2 | 0.66 | | | | C | met |
+| interval_error_lsb (frame) | 2 | 0.66 | 0.45 | no lock | no lock | C | pending |
+| dnl_lsb (shrink, worst of 8) | 0.6 | 0.21 | 0.15 | 0.32 | 0.33 | C | met |
+| inl_lsb (shrink, worst of 8) | 1 | 0.43 | 0.59 | 0.48 | 0.52 | C | met |
+| settle_ns (startup) | 500 | 24.5 | 101.5 | 342.5 | 153.5 | C | met |
+| code_move_lsb (supply) | 1 | 0 | | | | C | met |
+| column_uw (power) | 500 | 527.2 | | | | C | pending |
+| dnl stretch | 0.3 | 0.21 | 0.15 | 0.32 | 0.33 | C | printed, missed at ss_hot and ss_cold |
 
-Run A was stopped after its benches had printed, and before its power bench and its
-planted fault had run, to free the machine. The frame also prints the line
+The frame also prints the line
 length at the preset (4.51 ns at tt, 3.78 ns at ff_cold) and the shift at the preset
 release, which sets step_ps at tt. The supply bench printed codes of 3842 at 1.08,
 1.2 and 1.32 V, with the stop 306, 255 and 220 ps after its clock edge and the line at
-5.12, 5.12 and 5.10 ns. The power figure splits into 198.9 uW for the analog column
-and 329 uW for tdc_control from OpenSTA, with the activity that the gate-level
+5.12, 5.12 and 5.10 ns. The power figure splits into 198.2 uW for the analog column
+and 329.0 uW for tdc_control from OpenSTA, with the activity that the gate-level
 control dumped in the same run. The start-up bench prints a vbias time constant of
 1.22 ns at tt, 1.12 ns at ff_cold, 1.44 ns at ss_hot and 0.91 ns at ss_cold, against a
-budget of 1 ns. The planted start-up fault (tests/faults/bias_startup.patch), run apart from
-run A with `signoff sim` on a patched copy, took settle_ns to 630 ns at tt, 1.0 us at
-ss_hot, 397 ns at ff_cold and 2.2 us at ss_cold. The reasons for each unmet row are
+budget of 1 ns. The planted start-up fault (tests/faults/bias_startup.patch) failed the startup row
+in run C. Run on a patched copy with `signoff sim`, it took settle_ns to 630 ns at tt,
+1.0 us at ss_hot, 397 ns at ff_cold and 2.2 us at ss_cold. The reasons for each unmet row are
 in signoff/pending, and the design failures met on the way are in doc/failures.rst.
 
 ## 3. Sign-off
@@ -97,20 +95,20 @@ The main job, the frame bench at the typical corner with its figures printed:
 Any other bench runs the same way (`make shrink`, `make startup`, `make supply`,
 `make power`).
 
-The table lists the CPU time of one run of each bench at tt, measured on this
-machine with other runs sharing it. signoff runs the corners and samples in
-parallel, so a whole `make test` on 8 cores takes about as long as the slowest frame
-run plus the supply and power benches, about 50 to 60 minutes. That is over the
-30-minute aim of the plan, and the frame is the bench to shorten.
+The table lists the wall time of one run of each bench in run C, on 8 cores, with
+one ngspice process a run. signoff runs the corners and samples in parallel, so a
+whole `make test` takes about as long as the slowest frame run. Run C took about
+30 minutes, of which the specification check took 1671 s. The frame is the bench to
+shorten, because it sets that time.
 
-| Bench | Runs in CI | CPU minutes a run |
+| Bench | Runs in CI | Minutes a run |
 |---|---|---|
-| frame | 4 corners | 35 to 40 |
-| shrink | 4 corners, 8 samples | 2.5 |
-| startup | 4 corners | 1.5 |
-| supply | tt, three supplies in parallel | 31 |
-| power | tt | 22 |
-| planted fault (startup) | 4 corners | 1.5 |
+| frame | 4 corners | 18 to 25 |
+| shrink | 4 corners, 8 samples | 1 to 2 |
+| startup | 4 corners | under 1 |
+| supply | tt, three supplies in parallel | 6 |
+| power | tt | 14 |
+| planted fault (startup) | 4 corners | under 1 |
 
 ## 4. Repository
 
