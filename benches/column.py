@@ -8,9 +8,9 @@ loop node set by the caller.
 """
 
 import os
-import subprocess
 from pathlib import Path
 
+from benches.spice import run_deck
 from measure.linearity import MeasureError
 from measure.waveform import read_raw
 
@@ -123,13 +123,5 @@ def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e
 
 def simulate(run, name, text):
     """Runs one deck in the bench's folder and returns its vectors."""
-    path = run["folder"] / f"{name}.sp"
-    path.write_text(text.replace("{name}", name))
-    log = run["folder"] / f"{name}.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
-                                cwd=run["folder"]).returncode
-    text = log.read_text()
-    if status != 0 or "Error" in text or "Timestep too small" in text:
-        raise MeasureError(f"ngspice failed on {path}, see {log}")
+    run_deck(run["folder"], name, text.replace("{name}", name))
     return read_raw(run["folder"] / f"{name}.raw")

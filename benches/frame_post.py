@@ -6,11 +6,10 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.codes import code_from_levels, interval_error  # noqa: E402
+from benches.spice import run_bench  # noqa: E402
+from measure.codes import interval_error, read_conversion  # noqa: E402
 from measure.linearity import MeasureError  # noqa: E402
 from measure.loop import decisions, dither, largest_step, line_lengths, lock_time  # noqa: E402
 from measure.waveform import crossings, pulses, read_raw  # noqa: E402
@@ -75,16 +74,13 @@ def main():
 
     # Conversions
     stops = crossings(time, node("v(stop)"), half, "rise")
-    valids = crossings(time, node("v(valid)"), half, "rise")
     errors = []
     for number, laser in enumerate(lasers, start=1):
         stop = stops[stops > laser - period / 2][0]
-        valid = valids[valids > stop][0]
-        sample = np.searchsorted(time, valid + 0.5e-9)
-        code = code_from_levels([node(f"v(code{bit})")[sample] for bit in range(13)], half)
-        for flag in ("ovf", "err"):
-            if node(f"v({flag})")[sample] > half:
-                raise MeasureError(f"conversion {number} raised {flag}")
+        try:
+            code = read_conversion(wave, stop, half)
+        except MeasureError as failure:
+            raise MeasureError(f"conversion {number}: {failure}") from None
         interval = stop - laser
         errors.append(interval_error(code, interval, period))
         print(f"conversion{number}_interval_ns = {interval * 1e9:.4f}")
@@ -94,8 +90,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, IndexError, KeyError) as failure:
-        print(f"frame_post: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("frame_post", main)

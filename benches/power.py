@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import column, supply  # noqa: E402
+from benches.spice import run_bench  # noqa: E402
 from measure.linearity import MeasureError  # noqa: E402
 
 SETTLE_CYCLES = 40
@@ -75,8 +76,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, IndexError, KeyError) as failure:
-        print(f"power: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("power", main)

@@ -5,12 +5,11 @@
 """All runs share one ngspice session, so they see one mismatch draw."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.spice import run_bench, run_deck, values  # noqa: E402
 from measure.linearity import MeasureError, dnl_inl, fine_code_widths, worst  # noqa: E402
 
 STAGES = 32
@@ -167,13 +166,14 @@ def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=None, hi
     return "\n".join(lines)
 
 
-def values(log, prefix):
-    found = {}
-    for line in log.splitlines():
-        match = re.match(rf"\s*({prefix}\w*)\s*=\s*(\S+)\s*$", line)
-        if match:
-            found.setdefault(match[1], []).append(float(match[2]))
-    return found
+def lock_point(found, vdd, low=BISECT_LOW, high=BISECT_HIGH):
+    """Lock voltage of a bisection log, once every step read a latch and the ends differ."""
+    states = found.get("bisect_q32", [])
+    if len(states) != BISECT_STEPS or min(states) < -0.5:
+        raise MeasureError("a bisection step has no latch reading")
+    if all(state > vdd / 2 for state in states) or all(state <= vdd / 2 for state in states):
+        raise MeasureError(f"lock point not bracketed in {low} to {high} V")
+    return found["vlock"][0]
 
 
 def main():
@@ -185,27 +185,9 @@ def main():
     root = Path.cwd()
     folder.mkdir(parents=True, exist_ok=True)
 
-    path = folder / "shrink.sp"
     settle = SETTLE_SLOW if os.environ.get("SIGNOFF_PROCESS") == "ss" else SETTLE
-    path.write_text(deck(header, netlist, root, vdd, period, settle))
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "shrink.log").write_text(log)
-    if run.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|simulation\(s\) aborted", log):
-        print("shrink: ngspice failed, see shrink.log", file=sys.stderr)
-        return 1
-
-    found = values(log, "")
-
-    # bracket and lock point
-    states = found.get("bisect_q32", [])
-    if len(states) != BISECT_STEPS or min(states) < -0.5:
-        print("shrink: a bisection step has no latch reading", file=sys.stderr)
-        return 1
-    if all(state > vdd / 2 for state in states) or all(state <= vdd / 2 for state in states):
-        print(f"shrink: lock point not bracketed in {BISECT_LOW} to {BISECT_HIGH} V", file=sys.stderr)
-        return 1
-    vlock = found["vlock"][0]
+    found = values(run_deck(folder, "shrink", deck(header, netlist, root, vdd, period, settle)))
+    vlock = lock_point(found, vdd)
 
     # widths and shrinks
     widths = [found.get(f"width{j}", [-1])[0] * 1e12 for j in range(STAGES + 1)]
@@ -267,4 +249,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    run_bench("shrink", main)

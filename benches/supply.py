@@ -3,7 +3,6 @@
 # supply.py   Code of a 600 ns interval across the supply range
 # ----------------------------------------------------------------------------
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +10,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import column, shrink  # noqa: E402
-from measure.codes import code_from_levels  # noqa: E402
+from benches.spice import run_bench, run_deck, values  # noqa: E402
+from measure.codes import read_conversion  # noqa: E402
 from measure.linearity import MeasureError  # noqa: E402
 from measure.loop import line_lengths  # noqa: E402
 from measure.waveform import crossings, pulses  # noqa: E402
@@ -20,6 +20,7 @@ INTERVAL = 600e-9
 SETTLE_CYCLES = 60          # 30 slots from the preset lock voltage
 CONV_CYCLE = SETTLE_CYCLES + 2
 LASER_CYCLE = CONV_CYCLE + 6
+RESULT_CYCLES = 8           # stop, done, two cycles to valid, margin
 VLOOP_LOW = 0.0
 VLOOP_HIGH = 0.6
 TAP = 24
@@ -32,18 +33,10 @@ def lock_voltage(run, supply, name):
     text = shrink.deck(run["header"], run["netlist"], column.ROOT, supply, run["period"],
                        shrink.SETTLE_SLOW, drive="vloop", low=VLOOP_LOW, high=VLOOP_HIGH, lock_only=True)
     text = text.replace("vdd   vdd   0 {vdd}", f".param vdd={supply}\nvdd   vdd   0 {{vdd}}")
-    path = run["folder"] / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=run["folder"], capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run["folder"] / f"{name}.log").write_text(log)
-    found = shrink.values(log, "")
-    states = found.get("bisect_q32", [])
-    if result.returncode != 0 or len(states) != shrink.BISECT_STEPS:
-        raise MeasureError(f"the lock bisection at {supply} V failed, see {name}.log")
-    if all(state > supply / 2 for state in states) or all(state <= supply / 2 for state in states):
-        raise MeasureError(f"no lock point between {VLOOP_LOW} and {VLOOP_HIGH} V at {supply} V")
-    return found["vlock"][0]
+    try:
+        return shrink.lock_point(values(run_deck(run["folder"], name, text)), supply, VLOOP_LOW, VLOOP_HIGH)
+    except MeasureError as failure:
+        raise MeasureError(f"lock bisection at {supply} V: {failure}") from None
 
 
 def convert(run, supply, name):
@@ -51,7 +44,7 @@ def convert(run, supply, name):
     vloop = lock_voltage(run, supply, f"{name}_lock")
     period = run["period"]
     laser = column.edge(LASER_CYCLE, period)
-    stop = laser + INTERVAL + 30 * period
+    stop = laser + INTERVAL + RESULT_CYCLES * period
     text = column.deck(run, supply, release=1e-9, conversions=[(CONV_CYCLE, LASER_CYCLE, 140, INTERVAL)],
                        stop=stop, vectors=VECTORS, vloop=vloop)
     wave = column.simulate(run, name, text)
@@ -64,15 +57,10 @@ def convert(run, supply, name):
     stop_edge = stop_edge[stop_edge > laser_edge][0]
     before = clock[clock <= stop_edge][-1]
 
-    valid = crossings(time, wave["v(valid)"], half, "rise")
-    valid = valid[valid > stop_edge]
-    if valid.size == 0:
-        raise MeasureError(f"no valid code at {supply} V")
-    sample = time.searchsorted(valid[0] + 0.5e-9)
-    for flag in ("ovf", "err"):
-        if wave[f"v({flag})"][sample] > half:
-            raise MeasureError(f"the conversion at {supply} V raised {flag}")
-    code = code_from_levels([wave[f"v(code{bit})"][sample] for bit in range(13)], half)
+    try:
+        code = read_conversion(wave, stop_edge, half)
+    except MeasureError as failure:
+        raise MeasureError(f"at {supply} V: {failure}") from None
 
     references = [pulse for pulse in pulses(time, wave["v(xcol.pulse)"], half) if pulse[0] < laser_edge - period]
     lengths = line_lengths(references, pulses(time, wave[f"v(xcol.xline.tap{TAP})"], half), TAP)
@@ -90,7 +78,10 @@ def main():
     for key, (code, phase, length, vloop) in results.items():
         print(f"code_{key} = {code}")
         print(f"stop_phase_{key}_ps = {phase * 1e12:.1f}")
-        print(f"line_{key}_ns = {length * 1e9:.4f}")
+        if length is None:
+            print(f"line_{key}_unmeasured = 1")
+        else:
+            print(f"line_{key}_ns = {length * 1e9:.4f}")
         print(f"vloop_lock_{key}_v = {vloop:.4f}")
     typical = results["typical"][0]
     move = max(abs(code - typical) for code, _, _, _ in results.values())
@@ -98,8 +89,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, IndexError, KeyError) as failure:
-        print(f"supply: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("supply", main)

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # test_codes.py   Tests of the code checks
 # ----------------------------------------------------------------------------
+import numpy as np
 import pytest
 
-from measure.codes import code_from_levels, ideal_code, interval_error
+from measure.codes import code_from_levels, ideal_code, interval_error, read_conversion
 from measure.linearity import MeasureError
 
 T = 5e-9
@@ -48,3 +49,47 @@ def test_undecided_bit_fails():
 def test_short_word_fails():
     with pytest.raises(MeasureError):
         code_from_levels([0.0] * 12, 0.6)
+
+
+def conversion_wave(codes, valid_at, flag=None):
+    """Two registered codes: the first until 5 ns, the second after."""
+    time = np.linspace(0, 20e-9, 2001)
+    wave = {"time": time, "v(valid)": np.zeros_like(time), "v(ovf)": np.zeros_like(time),
+            "v(err)": np.zeros_like(time)}
+    for at in valid_at:
+        wave["v(valid)"][(time > at) & (time < at + 2e-9)] = 1.2
+    for bit in range(13):
+        levels = [1.2 * ((code >> bit) & 1) for code in codes]
+        wave[f"v(code{bit})"] = np.where(time < 5e-9, levels[0], levels[1])
+    if flag:
+        wave[f"v({flag})"][time > 10e-9] = 1.2
+    return wave
+
+
+def test_conversion_read_after_the_stop():
+    wave = conversion_wave([37, 4100], [2e-9, 11e-9])
+    assert read_conversion(wave, 1e-9, 0.6) == 37
+    assert read_conversion(wave, 6e-9, 0.6) == 4100
+
+
+@pytest.mark.parametrize("flag", ["ovf", "err"])
+def test_conversion_with_a_flag_fails(flag):
+    with pytest.raises(MeasureError, match=flag):
+        read_conversion(conversion_wave([37, 4100], [11e-9], flag), 6e-9, 0.6)
+
+
+def test_conversion_without_valid_fails():
+    with pytest.raises(MeasureError, match="no valid"):
+        read_conversion(conversion_wave([37, 4100], [2e-9]), 6e-9, 0.6)
+
+
+def test_conversion_with_a_missing_bit_fails():
+    wave = conversion_wave([37, 4100], [11e-9])
+    del wave["v(code12)"]
+    with pytest.raises(MeasureError, match="code12"):
+        read_conversion(wave, 6e-9, 0.6)
+
+
+def test_conversion_at_the_end_of_the_run_fails():
+    with pytest.raises(MeasureError, match="ends"):
+        read_conversion(conversion_wave([37, 4100], [19.8e-9]), 6e-9, 0.6)
