@@ -37,6 +37,25 @@ def edge(cycle, period):
     return FIRST_EDGE + cycle * period
 
 
+def link_control(run, control):
+    """Links the compiled control into the run's folder, under a lower-case name.
+
+    ngspice lower-cases the text of a .model line, so a path with capitals
+    in sim_args would name a file that does not exist.
+    """
+    target = ROOT / "build" / "rtl" / control
+    if not target.is_file():
+        raise MeasureError(f"{target} is not built")
+    name = control.lower()
+    link = run["folder"] / name
+    try:
+        link.symlink_to(target)
+    except FileExistsError:
+        if link.resolve() != target.resolve():
+            raise MeasureError(f"{link} names another file") from None
+    return name
+
+
 def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e-9, control="tdc_control.vvp"):
     """A whole-column deck.
 
@@ -101,7 +120,7 @@ def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e
         "",
         "* ---- Column and control -------------------------------------------------",
         f'.include "{ROOT}/benches/column_control.inc"',
-        f'.model  control d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/{control}"] delay=1p',
+        f'.model  control d_cosim simulation="ivlng" sim_args=["./{link_control(run, control)}"] delay=1p',
         "",
     ]
     if vloop is not None:

@@ -7,7 +7,8 @@ import sys
 
 from measure.linearity import MeasureError
 
-FAILED = re.compile(r"(?im)^\s*error|\berror:|timestep too small|simulation\(s\) aborted")
+# The last is Icarus, when d_cosim cannot load the compiled control.
+FAILED = re.compile(r"(?im)^\s*error|\berror:|timestep too small|simulation\(s\) aborted|unable to open input file")
 
 
 def run_deck(folder, name, text):

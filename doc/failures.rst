@@ -104,3 +104,18 @@ The power bench at tt gave 198 uW for the analog column and 329 uW for tdc_contr
 the same run, puts 11 to 17 uW on each of the 20 flip-flops that run on the free
 clock, about twice the 7 uW that the plan assumed. The counter and the output
 register, which are clock-gated, take under 0.1 uW each.
+
+11. Sign-off failed on the CI machine
+=====================================
+
+The CI run of commit 7587497 ended in SIGNOFF FAIL after 6529 s, with its spec group
+failed, while the same circuits gave SIGNOFF OPEN in run C. The part of the CI log
+that was kept does not name the row. On the next machine the benches ran three to
+four times slower than in run C, with one shrink sample taking 7 minutes, the supply
+bench 36 minutes and a frame run at tt over 42 minutes. The supply bench runs its three
+supplies as three ngspice processes on the one core that signoff gives a command
+bench, so on a loaded machine it most likely passed its 60-minute time-out. A
+time-out fails every row of its bench, and the supply row is met and not pending.
+The time-outs were raised to 240 minutes for the frame, 180 for supply, 120 for power
+and 90 for shrink, and the supply run now ends eight cycles after its stop instead of
+thirty.
