@@ -39,8 +39,10 @@ by the startup and frame benches.
 With pulse = start AND NOT end, the reference carried about 310 ps of offset and
 delta was above +100 ps, against the 23 ps budget. The rising edge now comes from a
 launch flip-flop clocked through a replica of the enable gate, and the offset is two
-replicas of the tap buffer and latch set path. delta at tt is now within the budget in
-the shrink bench.
+replicas of the tap buffer and latch set path, which put delta at tt within the
+budget in the shrink bench at that time. It has moved since. In run E delta spans
+-37.7 to -9.1 ps over the eight samples at tt and -39.8 to +40.4 ps over all corners,
+so it is not within the budget, although the DNL rows are met.
 
 4. Latch threshold raised by the output wire
 ============================================
@@ -110,12 +112,21 @@ register, which are clock-gated, take under 0.1 uW each.
 
 The CI run of commit 7587497 ended in SIGNOFF FAIL after 6529 s, with its spec group
 failed, while the same circuits gave SIGNOFF OPEN in run C. The part of the CI log
-that was kept does not name the row. On the next machine the benches ran three to
-four times slower than in run C, with one shrink sample taking 7 minutes, the supply
-bench 36 minutes and a frame run at tt over 42 minutes. The supply bench runs its three
-supplies as three ngspice processes on the one core that signoff gives a command
-bench, so on a loaded machine it most likely passed its 60-minute time-out. A
-time-out fails every row of its bench, and the supply row is met and not pending.
-The time-outs were raised to 240 minutes for the frame, 180 for supply, 120 for power
-and 90 for shrink, and the supply run now ends eight cycles after its stop instead of
-thirty.
+that was kept does not name the row. Two causes were found afterwards, and either
+fails a row that is met and not pending.
+
+The first is time. On the machine of the next session the benches ran three to four
+times slower than in run C. One shrink sample took 7 to 9 minutes, the supply bench
+about 36 minutes, and every frame run had passed 90 minutes of processor time when it
+was stopped. The old time-outs were 90 minutes for the frame and 60 for supply, and a
+time-out fails every row of its bench, function_tt and supply among them. The
+time-outs are now 240 minutes for the frame, 180 for supply, 120 for power and 90 for
+shrink, and the supply run ends eight cycles after its stop instead of thirty.
+
+The second is the path of the clone. ngspice lower-cases the text of a .model line,
+so the d_cosim model of the supply and power benches named the compiled control
+by a path that did not exist when the clone's path held capitals (run D, in
+/tmp/ciD). Icarus printed that it could not open the file, ngspice went on, valid never
+rose, and the supply bench failed with no valid code. The benches now
+link the compiled control into their run folder under a lower-case name, as signoff
+does for the frame deck, and a run whose log holds that message fails.
