@@ -45,8 +45,13 @@ All figures below come from the schematic, with estimated wire loads, since
 shrink_line is not drawn yet. Run C is `.ci/run` on a clean clone of commit 001c204
 with an empty HOME on 2026-12-21, which ended in SIGNOFF OPEN. Run A is an earlier
 `signoff run signoff/radarcolumn.toml` on a clean clone of commit 768be22, with the
-same circuits, and gave the same figures. A figure given for one corner comes from
-that corner's run. The table gives each row of the specification with its limit.
+same circuits, and gave the same figures. Run E is `.ci/run` on a clean clone of
+commit b746605, in a folder whose path holds capitals, with an empty HOME on
+2026-12-22. Its shrink, startup and supply figures and its frame figures at tt are
+those of run C, and its frames at ss_hot and ss_cold again found no lock. Run E had
+not finished its frame at ff_cold, its power bench or its planted fault when this
+page was written. A figure given for one corner comes from that
+corner's run. The table gives each row of the specification with its limit.
 
 | Row | Limit | tt | ff_cold | ss_hot | ss_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -95,20 +100,23 @@ The main job, the frame bench at the typical corner with its figures printed:
 Any other bench runs the same way (`make shrink`, `make startup`, `make supply`,
 `make power`).
 
-The table lists the wall time of one run of each bench in run C, on 8 cores, with
-one ngspice process a run. signoff runs the corners and samples in parallel, so a
-whole `make test` takes about as long as the slowest frame run. Run C took about
+The table lists the wall time of one run of each bench in run C and in run E, both
+on 8 cores with one ngspice process a run. signoff runs the corners and samples in
+parallel, so a whole `make test` takes about as long as the slowest frame run. The
+machine of run E was three to four times slower than that of run C. Run C took about
 30 minutes, of which the specification check took 1671 s. The frame is the bench to
-shorten, because it sets that time.
+shorten, because it sets that time. The time-outs in signoff/radarcolumn.toml
+(240 minutes for the frame, 180 for supply, 120 for power and 90 for shrink) leave
+room for a slower machine with two cores.
 
-| Bench | Runs in CI | Minutes a run |
-|---|---|---|
-| frame | 4 corners | 18 to 25 |
-| shrink | 4 corners, 8 samples | 1 to 2 |
-| startup | 4 corners | under 1 |
-| supply | tt, three supplies in parallel | 6 |
-| power | tt | 14 |
-| planted fault (startup) | 4 corners | under 1 |
+| Bench | Runs in CI | Minutes a run, run C | Minutes a run, run E |
+|---|---|---|---|
+| frame | 4 corners | 18 to 25 | 117 at ss_hot, 134 at tt |
+| shrink | 4 corners, 8 samples | 1 to 2 | 5.4 to 10.4 |
+| startup | 4 corners | under 1 | 2.9 to 3.7 |
+| supply | tt, three supplies in parallel | 6 | 37.7 |
+| power | tt | 14 | over 65 |
+| planted fault (startup) | 4 corners | under 1 | not reached |
 
 ## 4. Repository
 
