@@ -9,13 +9,16 @@ frame: the whole column from power-up, lock, dither and two conversions
 * ---- Timing ----------------------------------------------------------------
 * Clock edges fall at 2.5 ns + n tclk at the source. The frame calibrates until
 * the first conv, then converts a stop in the first period and one near the
-* end of the range.
+* end of the range. With the preset centred at tt the loop locks near cycle 95
+* there and near cycle 245 at ff_cold, so conv at cycle 370 leaves more than
+* 40 slots of dither after lock; five slots of calibration run between the
+* two conversions.
 .param ramp    = 100n
 .param release = 300n
-.param conv1   = {2.5n + 500*tclk + 1n}
-.param laser1  = {2.5n + 506*tclk}
-.param conv2   = {2.5n + 540*tclk + 1n}
-.param laser2  = {2.5n + 546*tclk}
+.param conv1   = {2.5n + 370*tclk + 1n}
+.param laser1  = {2.5n + 376*tclk}
+.param conv2   = {2.5n + 392*tclk + 1n}
+.param laser2  = {2.5n + 398*tclk}
 .param photon1 = {laser1 + 2.0n}
 .param photon2 = {laser2 + 1279.3n}
 .param stoptime = {laser2 + 1300n}
@@ -31,7 +34,7 @@ xclock  clkcol clock_in vdd 0 sg13g2_buf_4
 * ---- Array sequencer -------------------------------------------------------
 vreset  reset_source 0 pwl(0 0 {release} 0 {release+50p} {vdd})
 xreset  rst_n reset_source vdd 0 sg13g2_buf_1
-vconv   conv_source 0 pwl(0 0 {conv1} 0 {conv1+50p} {vdd} {conv1+20*tclk} {vdd} {conv1+20*tclk+50p} 0
+vconv   conv_source 0 pwl(0 0 {conv1} 0 {conv1+50p} {vdd} {conv1+12*tclk} {vdd} {conv1+12*tclk+50p} 0
 +                          {conv2} 0 {conv2+50p} {vdd} {conv2+270*tclk} {vdd} {conv2+270*tclk+50p} 0)
 xconv   conv conv_source vdd 0 sg13g2_buf_1
 vfire   fire_source 0 pwl(0 0 {laser1-tclk+0.5n} 0 {laser1-tclk+0.55n} {vdd} {laser1+0.5n} {vdd} {laser1+0.55n} 0

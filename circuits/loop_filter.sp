@@ -9,7 +9,7 @@ xcap  vloop vss cap_cmim w=35.6u l=35.6u                  $ 1.9 pF, about 0.26 m
 xmr   pdrain  nbias  mref vss sg13_lv_nmos w=1u l=2u m=4
 xmrs  mref    preset vss  vss sg13_lv_nmos w=1u l=0.13u
 xpd   pdrain  pdrain vdd  vdd sg13_lv_pmos w=1u l=2u m=4
-xpa   arep    pdrain vdd  vdd sg13_lv_pmos w=1u l=2u m=52  $ three lock currents plus follower replica
+xpa   arep    pdrain vdd  vdd sg13_lv_pmos w=1u l=2u m=49  $ 37 units to three starving replicas plus 12 to the follower; centres the preset at tt
 
 * starving device and follower replicas
 * Three starving devices and one follower finger carry scaled currents.
