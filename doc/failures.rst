@@ -130,3 +130,34 @@ by a path that did not exist when the clone's path held capitals (run D, in
 rose, and the supply bench failed with no valid code. The benches now
 link the compiled control into their run folder under a lower-case name, as signoff
 does for the frame deck, and a run whose log holds that message fails.
+
+12. The whole CI run over two hours
+===================================
+
+The CI run of commit 69d5158 did not finish within the 7200 s that CI allows. Run E
+of the same circuits took 9218 s for the spec group alone, and its frame ran 114 to
+148 minutes a corner, so the frame by itself was longer than CI's limit.
+
+Profiles of the frame at tt over its first 700 ns (1024 PSP devices, 5.4 ms a Newton
+iteration, about 5.7 iterations a time point) showed where the time goes: about 323
+time points a clock cycle while the line calibrates, 178 a cycle while the coarse
+counter runs, and 20 s of gmin stepping that fails before every operating point of
+the shrink bench, 13 of them a sample.
+
+Three attempts were measured on that window:
+
+- reltol 1e-3 or 5e-4 (gear or trap) ran 1.6 to 2.8 times faster, but the line
+  length from reference to reference carried 60 to 250 ps rms of timing noise, so
+  the dither and step figures would be noise;
+- device bypass and a wider tmax changed nothing measurable;
+- reltol 2e-4 with gear gave the series of reltol 1e-4 (9 ps rms of second
+  differences against 10 ps, final line length within 7 ps) in 73% of the time.
+
+The fixes: reltol 2e-4 in the configuration's options, gminsteps=0 in the shrink
+deck (source stepping finds the same operating point to six digits in 1.5 s), and a
+shorter frame. The preset replica's source is 49 units instead of 52, which moves the
+preset line at tt from 4.51 to 4.71 ns and at ff_cold from 3.78 to 4.12 ns (runs of
+the first 600 ns at tt and 700 ns at ff_cold). From the corrections seen there, the
+loop should lock near cycle 95 at tt and near 245 at ff_cold instead of 167 and 322.
+The frame then raises conv at cycle 370 instead of 500 and runs five slots between
+the conversions instead of ten. The slow corners still do not lock (note 9).
