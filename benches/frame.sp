@@ -9,10 +9,10 @@ frame: the whole column from power-up, lock, dither and two conversions
 * ---- Timing ----------------------------------------------------------------
 * Clock edges fall at 2.5 ns + n tclk at the source. The frame calibrates until
 * the first conv, then converts a stop in the first period and one near the
-* end of the range. With the preset centred at tt the loop locks near cycle 95
-* there and near cycle 245 at ff_cold, so conv at cycle 370 leaves more than
-* 40 slots of dither after lock; five slots of calibration run between the
-* two conversions.
+* end of the range. With the preset centred at tt the loop locked at cycle 96.6
+* there and 232.5 at ff_cold in run F, so conv at cycle 370 left 138 and 70
+* slots of dither after lock, against the 40 needed; five slots of
+* calibration run between the two conversions.
 .param ramp    = 100n
 .param release = 300n
 .param conv1   = {2.5n + 370*tclk + 1n}

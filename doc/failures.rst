@@ -159,5 +159,15 @@ shorter frame. The preset replica's source is 49 units instead of 52, which move
 preset line at tt from 4.51 to 4.71 ns and at ff_cold from 3.78 to 4.12 ns (runs of
 the first 600 ns at tt and 700 ns at ff_cold). From the corrections seen there, the
 loop should lock near cycle 95 at tt and near 245 at ff_cold instead of 167 and 322.
+Run F, the whole CI run of commit fa322e4, locked at cycle 96.6 at tt and 232.5 at
+ff_cold and took 6423 s for its spec group.
 The frame then raises conv at cycle 370 instead of 500 and runs five slots between
 the conversions instead of ten. The slow corners still do not lock (note 9).
+
+The tolerance was compared with reltol 1e-4 at tt only, over the frame's first 700
+ns, and at ff_cold over the first 700 ns of acquisition (7.5 against 9.7 ps rms of
+second differences). After lock at ff_cold, run F's dither was 137.3 ps, a limit
+cycle of about seven slots with jumps of 30 to 70 ps, where run E gave 56.8 ps at
+reltol 1e-4 with the old preset. Whether the tolerance or the preset causes the
+rise has not been separated yet, and dither is listed in signoff/pending with both
+figures.
