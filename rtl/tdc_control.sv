@@ -27,102 +27,153 @@ module tdc_control (
 
     typedef enum logic [2:0] {
         CALIBRATE = 3'd0,
-        DRAIN     = 3'd1,
-        WAIT_FIRE = 3'd2,
-        CONVERT   = 3'd3,
-        READ      = 3'd4,
-        HOLD      = 3'd5
+        PROBE     = 3'd1,
+        CLEAR     = 3'd2,
+        WAIT_FIRE = 3'd3,
+        CONVERT   = 3'd4,
+        READ      = 3'd5,
+        HOLD      = 3'd6
     } state_t;
 
-    localparam logic [8:0] LAST_EDGE = 9'd257;
+    localparam logic [8:0] LAST_EDGE     = 9'd257;
+    localparam logic [8:0] PRESET_CYCLES = 9'd32;
 
     state_t      state;
     logic [1:0]  reset_sync;
     logic        run_n;
+    logic        released;
     logic        slot_start;
-    logic        reference_pending;
+    logic        slot_running;
+    logic        pump;
+    logic        decide;
+    logic        resumed;
     logic        refused;
     logic        no_stop;
     logic        read_wait;
-    logic        clr_last_slot_n;
-    logic        clr_last_hold_n;
+    logic        refuse_now;
+    logic        sequence_enable;
+    logic        event_enable;
+    logic        event_clk;
     logic [8:0]  edge_count;
     logic        count_enable;
     logic        count_clk;
     logic        result_load;
-    logic        result_enable;
-    logic        result_clk;
-    logic        refuse_now;
+    logic        calibrating;
     logic        in_flight;
     logic        armed;
+    logic        clr_last_hold_n;
+    logic [3:0]  falling_next;
+    logic        falling_enable;
+    logic        inverted_clk;
+    logic        falling_clk;
 
-    // ---- Reset synchroniser ------------------------------------------------
+    // ---- Slot phase and pump -----------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) reset_sync <= 2'b00;
-        else        reset_sync <= {reset_sync[0], 1'b1};
-
-    assign run_n  = reset_sync[1];
-    assign preset = ~run_n;
-
-    // ---- Calibration and conversion sequence -------------------------------
-
-    // A conversion is refused when fire arrives before the last slot has
-    // drained, or together with a conv that was never registered.
-    assign refuse_now = fire && ((state == DRAIN) || (state == CALIBRATE && conv));
+    // These three flip-flops and the latches of the three clock gates are the
+    // only cells on the free clock. slot_start is low for the cycle after
+    // every slot boundary, which is also the clear pulse of latch 32.
+    assign slot_running = released && (state == CALIBRATE || state == PROBE);
+    assign pump         = slot_start && decide && released && state == CALIBRATE;
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
-            state             <= CALIBRATE;
-            slot_start        <= 1'b1;
-            reference_pending <= 1'b0;
-            refused           <= 1'b0;
-            no_stop           <= 1'b0;
-            read_wait         <= 1'b0;
-            clr_last_slot_n   <= 1'b0;
-            up                <= 1'b0;
-            dn                <= 1'b0;
+            slot_start <= 1'b1;
+            up         <= 1'b0;
+            dn         <= 1'b0;
         end else begin
+            slot_start <= slot_running ? ~slot_start : 1'b1;
+            up         <= pump && !therm[32];
+            dn         <= pump &&  therm[32];
+        end
+    end
+
+    assign clr_last_n = slot_start & clr_last_hold_n;
+
+    // ---- Event clock -------------------------------------------------------
+
+    // The synchroniser, the sequencer and the output register share one gated
+    // clock, enabled only on the edges where one of them can change. It runs
+    // whenever preset is high, so the synchroniser is clocked while rst_n is
+    // low and needs no free clock.
+    always_comb begin
+        case (state)
+            CALIBRATE: sequence_enable = conv || (slot_start && !decide);
+            WAIT_FIRE: sequence_enable = fire || !conv;
+            CONVERT:   sequence_enable = done || edge_count == LAST_EDGE;
+            HOLD:      sequence_enable = !conv;
+            default:   sequence_enable = 1'b1;
+        endcase
+    end
+
+    assign event_enable = !released || sequence_enable || result_load || (valid && !conv);
+
+    sg13g2_lgcp_1 event_gate (.GCLK(event_clk), .CLK(clk), .GATE(event_enable));
+
+    // ---- Reset synchroniser and preset hold --------------------------------
+
+    always_ff @(posedge event_clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign run_n = reset_sync[1];
+
+    // The coarse counter times the hold. preset falls on the 34th rising edge
+    // after rst_n rises, two in the synchroniser and 32 of hold.
+    always_ff @(posedge event_clk or negedge run_n)
+        if (!run_n)         released <= 1'b0;
+        else if (!released) released <= (edge_count == PRESET_CYCLES - 9'd1);
+
+    assign preset = ~released;
+
+    // ---- Calibration and conversion sequence -------------------------------
+
+    // A conversion is refused when fire arrives before the probe has been
+    // cleared, or together with a conv that was never registered.
+    assign refuse_now = fire && (state == PROBE || state == CLEAR || (state == CALIBRATE && conv));
+
+    always_ff @(posedge event_clk or negedge run_n) begin
+        if (!run_n) begin
+            state     <= CALIBRATE;
+            decide    <= 1'b0;
+            resumed   <= 1'b0;
+            refused   <= 1'b0;
+            no_stop   <= 1'b0;
+            read_wait <= 1'b0;
+        end else if (released) begin
             case (state)
 
-                // slot edges E0 and E1
-                CALIBRATE, DRAIN: begin
+                // The first reference after a conversion is not decided.
+                CALIBRATE: begin
                     if (refuse_now)
                         refused <= 1'b1;
-
-                    if (slot_start) begin
-                        if (reference_pending) begin
-                            up <= ~therm[32];
-                            dn <=  therm[32];
-                        end
-                        reference_pending <= (state == CALIBRATE);
-                        clr_last_slot_n   <= 1'b0;
-                        slot_start        <= 1'b0;
-                    end else begin
-                        up <= 1'b0;
-                        dn <= 1'b0;
-                        if (state == DRAIN && !reference_pending) begin
-                            if (refused || refuse_now) state <= HOLD;
-                            else                       state <= WAIT_FIRE;
-                            clr_last_slot_n <= 1'b1;
-                        end else begin
-                            clr_last_slot_n <= 1'b1;
-                            slot_start      <= 1'b1;
-                        end
+                    if (slot_start && !decide) begin
+                        decide  <= !resumed;
+                        resumed <= 1'b0;
                     end
+                    if (conv)
+                        state <= PROBE;
+                end
 
-                    if (state == CALIBRATE && conv)
-                        state <= DRAIN;
+                // last reference in flight, sampled at the boundary unpumped
+                PROBE: begin
+                    if (refuse_now)
+                        refused <= 1'b1;
+                    if (slot_start)
+                        state <= CLEAR;
+                end
+
+                CLEAR: begin
+                    if (refused || refuse_now) state <= HOLD;
+                    else                       state <= WAIT_FIRE;
                 end
 
                 WAIT_FIRE: begin
                     if (fire) begin
                         state <= CONVERT;
                     end else if (!conv) begin
-                        state             <= CALIBRATE;
-                        slot_start        <= 1'b1;
-                        reference_pending <= 1'b0;
-                        clr_last_slot_n   <= 1'b0;
+                        state   <= CALIBRATE;
+                        decide  <= 1'b0;
+                        resumed <= 1'b1;
                     end
                 end
 
@@ -141,12 +192,11 @@ module tdc_control (
                 end
 
                 HOLD: begin
-                    refused <= 1'b0;
                     if (!conv) begin
-                        state             <= CALIBRATE;
-                        slot_start        <= 1'b1;
-                        reference_pending <= 1'b0;
-                        clr_last_slot_n   <= 1'b0;
+                        state   <= CALIBRATE;
+                        decide  <= 1'b0;
+                        resumed <= 1'b1;
+                        refused <= 1'b0;
                     end
                 end
 
@@ -158,31 +208,32 @@ module tdc_control (
     // ---- Falling-edge controls ---------------------------------------------
 
     // cal and arm move on falling edges only, so that a rising clock edge
-    // and never a control signal starts a pulse in interval_gen. A reference
-    // that started on the edge that registered conv keeps them high for one
-    // more cycle until it has ended.
-    assign in_flight = (state == DRAIN) && !slot_start && reference_pending;
-    assign armed     = (state == WAIT_FIRE && fire) || state == CONVERT || state == READ;
+    // and never a control signal starts a pulse in interval_gen. A probe that
+    // started on the edge that registered conv keeps them high for one more
+    // cycle until it has ended, and latch 32 stays released until the probe
+    // is sampled.
+    assign calibrating = released && state == CALIBRATE;
+    assign in_flight   = state == PROBE && !slot_start;
+    assign armed       = (state == WAIT_FIRE && fire) || state == CONVERT || state == READ;
 
-    always_ff @(negedge clk or negedge run_n) begin
-        if (!run_n) begin
-            cal             <= 1'b0;
-            arm             <= 1'b0;
-            clr_n           <= 1'b0;
-            clr_last_hold_n <= 1'b0;
-        end else begin
-            cal             <= (state == CALIBRATE) || in_flight;
-            arm             <= (state == CALIBRATE) || in_flight || armed;
-            clr_n           <= armed;
-            clr_last_hold_n <= (state == CALIBRATE) || (state == DRAIN && reference_pending) || armed;
-        end
-    end
+    assign falling_next = {calibrating || in_flight,
+                           calibrating || in_flight || armed,
+                           armed,
+                           calibrating || state == PROBE || armed};
 
-    assign clr_last_n = clr_last_slot_n & clr_last_hold_n;
+    assign falling_enable = falling_next != {cal, arm, clr_n, clr_last_hold_n};
+    assign inverted_clk   = ~clk;
+
+    sg13g2_lgcp_1 falling_gate (.GCLK(falling_clk), .CLK(inverted_clk), .GATE(falling_enable));
+
+    always_ff @(posedge falling_clk or negedge run_n)
+        if (!run_n) {cal, arm, clr_n, clr_last_hold_n} <= 4'b0000;
+        else        {cal, arm, clr_n, clr_last_hold_n} <= falling_next;
 
     // ---- Coarse counter ----------------------------------------------------
 
-    assign count_enable = (state == WAIT_FIRE && fire)
+    assign count_enable = !released
+                          || (state == WAIT_FIRE && fire)
                           || (state == CONVERT && !done && edge_count != LAST_EDGE);
 
     sg13g2_lgcp_1 count_gate (.GCLK(count_clk), .CLK(clk), .GATE(count_enable));
@@ -208,19 +259,16 @@ module tdc_control (
 
     // ---- Output register ---------------------------------------------------
 
-    assign result_load   = (state == READ && !read_wait) || refuse_now;
-    assign result_enable = result_load || (valid && !conv);
+    assign result_load = (state == READ && !read_wait) || refuse_now;
 
-    sg13g2_lgcp_1 result_gate (.GCLK(result_clk), .CLK(clk), .GATE(result_enable));
-
-    always_ff @(posedge result_clk or negedge run_n) begin
+    always_ff @(posedge event_clk or negedge run_n) begin
         if (!run_n) begin
             code  <= '0;
             valid <= 1'b0;
             ovf   <= 1'b0;
             err   <= 1'b0;
         end else if (!result_load) begin
-            valid <= 1'b0;
+            if (!conv) valid <= 1'b0;
         end else if (state != READ) begin
             code  <= '0;
             valid <= 1'b0;

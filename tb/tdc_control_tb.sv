@@ -44,9 +44,11 @@ module tdc_control_tb;
 
     logic    reference_phase = 1'b0;
     logic    survivor        = 1'b0;   // outcome of every reference
+    logic    dither          = 1'b0;   // survivor alternates, as at lock
     logic    stop_taken      = 1'b0;
     int      references      = 0;
     realtime last_reference  = -1.0e9;
+    realtime last_survivor   = -1.0e9;
     realtime last_edge       = 0.0;
     realtime laser_edge      = 0.0;
     event    reference_started;
@@ -61,13 +63,18 @@ module tdc_control_tb;
     task automatic launch_reference();
         references++;
         last_reference = $realtime;
+        if (dither) survivor = ~survivor;
         -> reference_started;
         fork
             for (int tap = 1; tap <= 32; tap++) begin
                 #(TAP_DELAY);
                 if (tap == 32) begin
-                    if (!clr_last_n) fail("latch 32 still cleared when a reference reaches it");
-                    else if (survivor) therm[32] = 1'b1;
+                    if (!clr_last_n) begin
+                        fail("latch 32 still cleared when a reference reaches it");
+                    end else if (survivor) begin
+                        therm[32]     = 1'b1;
+                        last_survivor = $realtime;
+                    end
                 end else if (clr_n) begin
                     therm[tap] = 1'b1;
                 end
@@ -141,10 +148,17 @@ module tdc_control_tb;
     always @(negedge up) if ($time > 0 && $realtime - up_rise != PERIOD) fail("up not one period");
     always @(negedge dn) if ($time > 0 && $realtime - dn_rise != PERIOD) fail("dn not one period");
 
+    // Latch 32 must hold each reference's outcome until the slot ends.
+    always @(negedge clr_last_n)
+        if (rst_n && $realtime > last_reference && $realtime < last_reference + 2 * PERIOD)
+            fail("latch 32 cleared before its reference's slot ended");
+
     always @(posedge clr_last_n) begin
         #1;
         if (!cal && !arm) fail("latch 32 released between calibration and conversion");
     end
+
+    int cleared_survivors = 0;
 
     always @(posedge arm) begin
         realtime rise;
@@ -152,9 +166,39 @@ module tdc_control_tb;
         #1;
         if (!cal) begin
             if (!clr_n || !clr_last_n) fail("latches still cleared when arm rose");
+            if (therm !== '0) fail("a latch still set when arm rose");
             if (laser_edge - rise != PERIOD / 2) fail("arm did not rise half a period before the laser edge");
             if (laser_edge - last_reference < 4 * PERIOD) fail("last reference too close to the laser edge");
             if (up || dn) fail("correction still running when arm rose");
+            if (last_survivor > last_reference) cleared_survivors++;
+        end
+    end
+
+    // ---- Decision monitor --------------------------------------------------
+
+    // Every reference is pumped at the end of its slot, except the probe
+    // before a conversion and the first reference after one. The first
+    // reference after the preset is decided.
+    logic [4:0] started         = '0;     // bit n: a reference started n edges ago
+    logic       first_reference = 1'b1;
+    int         probes          = 0;
+
+    always @(posedge clk) begin
+        logic expected;
+        #1;
+        started = {started[3:0], last_reference == $realtime - 1.0};
+        if (preset !== 1'b0) begin
+            started         = '0;
+            first_reference = 1'b1;
+        end
+
+        expected = started[2] && started[0] && (started[4] || first_reference);
+        if ((up || dn) !== expected)
+            fail(expected ? "reference not decided" : "decision outside a decided slot");
+
+        if (started[2]) begin
+            if (!started[0]) probes++;
+            first_reference = 1'b0;
         end
     end
 
@@ -178,6 +222,8 @@ module tdc_control_tb;
         end
     endtask
 
+    int conversions = 0;
+
     // Converts one stop with conv raised lead cycles before the laser edge.
     // phase 0 raises conv on the edge that starts a reference, phase 1 one
     // cycle later. late puts the stop inside the end flip-flop's window.
@@ -187,6 +233,8 @@ module tdc_control_tb;
         realtime result_time;
         int      end_edges;
 
+        conversions++;
+        if (expect_err && err) fail("err already set before a conversion expected to set it");
         $display("%0t ps: convert %.3f ns lead %0d phase %0d", $time, stop_time / 1000.0, lead, phase);
         wait (cal);
         @(reference_started);
@@ -227,8 +275,6 @@ module tdc_control_tb;
 
     // ---- Unknown outputs ---------------------------------------------------
 
-    logic running = 1'b0;
-
     function automatic int unknown_outputs();
         logic [22:0] outputs;
         int          count;
@@ -238,7 +284,43 @@ module tdc_control_tb;
         return count;
     endfunction
 
-    always @(posedge clk) if (running && unknown_outputs() != 0) fail("unknown output");
+    always @(posedge clk) if ($time > 0 && unknown_outputs() != 0) fail("unknown output");
+
+    // ---- Power-up ----------------------------------------------------------
+
+    // preset falls on the 34th rising edge after rst_n rises, two in the
+    // synchroniser and 32 of hold.
+    localparam int RELEASE_EDGE = 34;
+
+    task automatic power_up();
+        int references_before;
+
+        rst_n = 1'b0;
+        #1;
+        if (!preset || cal || arm || up || dn || clr_n || clr_last_n)
+            fail("rst_n did not raise preset and stop the slots at once");
+        #(3 * PERIOD);
+        reset_unknowns += unknown_outputs();
+        if (!preset || cal || arm || up || dn || clr_n || clr_last_n || valid || err || ovf || code != 0)
+            fail("outputs not at their reset values");
+
+        @(negedge clk) rst_n = 1'b1;
+        references_before = references;
+        for (int edge_index = 1; edge_index <= RELEASE_EDGE; edge_index++) begin
+            @(posedge clk) #1;
+            reset_unknowns += unknown_outputs();
+            if (preset !== (edge_index < RELEASE_EDGE))
+                fail($sformatf("preset %b after edge %0d of the hold", preset, edge_index));
+            if (cal || arm || up || dn || clr_n || clr_last_n || references != references_before)
+                fail($sformatf("slot or pump activity at edge %0d of the hold", edge_index));
+        end
+
+        // first slot after the release
+        @(posedge clk) #1;
+        if (references != references_before + 1) fail("no reference at the first edge after the release");
+        repeat (2) @(posedge clk);
+        #1 if (!up && !dn) fail("first slot after the release not decided");
+    endtask
 
     // ---- Test sequence -----------------------------------------------------
 
@@ -248,23 +330,7 @@ module tdc_control_tb;
     always @(posedge dn) dn_count++;
 
     initial begin
-        rst_n = 1'b0;
-        #(3 * PERIOD + 1000);
-
-        reset_unknowns += unknown_outputs();
-        if (!preset || cal || arm || up || dn || clr_n || clr_last_n || valid || err || ovf || code != 0)
-            fail("outputs not at their reset values");
-
-        @(negedge clk) rst_n = 1'b1;
-        repeat (4) @(posedge clk);
-        #1;
-        reset_unknowns += unknown_outputs();
-        running = 1'b1;
-        if (preset) fail("preset still high after reset");
-
-        // first slot has no decision
-        if (references != 1 || up_count != 0 || dn_count != 0)
-            fail($sformatf("first slot: %0d references, up %0d, dn %0d", references, up_count, dn_count));
+        power_up();
 
         // calibration decisions
         survivor = 1'b0;
@@ -276,7 +342,14 @@ module tdc_control_tb;
         up_count = 0; dn_count = 0;
         repeat (20) @(posedge clk);
         if (dn_count < 9 || up_count != 0) fail($sformatf("survivors gave up %0d dn %0d", up_count, dn_count));
-        survivor = 1'b0;
+
+        // dither at lock
+        dither = 1'b1;
+        repeat (2) @(posedge clk);
+        up_count = 0; dn_count = 0;
+        repeat (100) @(posedge clk);
+        if (up_count < 24 || dn_count < 24 || up_count - dn_count > 1 || dn_count - up_count > 1)
+            fail($sformatf("dither gave up %0d dn %0d", up_count, dn_count));
 
         // codes across the range
         //        stop          none lead phase late drop  err refused
@@ -294,14 +367,26 @@ module tdc_control_tb;
 
         // late conv, then conv dropped in the cycle of done
         convert(7_000.0,       0,   2,   0,    0,   0,    1,  1);
-        convert(7_000.0,       0,   4,   1,    0,   0,    1,  1);
         convert(7_000.0,       0,   4,   0,    0,   0,    0,  0);
+        convert(7_000.0,       0,   4,   1,    0,   0,    1,  1);
         convert(12_345.0,      0,   5,   0,    0,   1,    0,  0);
 
         // calibration resumes
         references_before = references;
         repeat (12) @(posedge clk);
         if (references - references_before < 5) fail("calibration did not resume");
+
+        // reset while a conversion waits for fire
+        @(reference_started);
+        #SEQ_DELAY conv = 1'b1;
+        repeat (6) @(posedge clk);
+        if (cal || arm) fail("no conversion pending before the reset");
+        #SEQ_DELAY conv = 1'b0;
+        power_up();
+
+        if (probes != conversions + 1)
+            fail($sformatf("%0d probes for %0d conversions", probes, conversions + 1));
+        if (cleared_survivors == 0) fail("no probe set latch 32 before a conversion");
 
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
