@@ -7,6 +7,7 @@ The decks match benches/frame.sp, with the sequencer's times and the initial
 loop node set by the caller.
 """
 
+import math
 import os
 from pathlib import Path
 
@@ -16,6 +17,8 @@ from measure.waveform import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 FIRST_EDGE = 2.5e-9
+RELEASE_EDGES = 34          # preset falls on the 34th rising edge after rst_n
+COLUMN_LINE = "xcol    clkcol stop preset_d "
 
 
 def environment():
@@ -35,6 +38,31 @@ def environment():
 def edge(cycle, period):
     """Time of a rising clock edge at the clock source."""
     return FIRST_EDGE + cycle * period
+
+
+def first_slot(release, period):
+    """Clock edge that starts the first reference, the one after preset falls."""
+    first_after = max(0, math.ceil((release - FIRST_EDGE) / period))
+    return first_after + RELEASE_EDGES
+
+
+def probe_cycle(release, period, slots):
+    """Clock edge that starts the last of the given calibration slots, the probe.
+
+    A conv that rises one nanosecond after the edge before is registered on this
+    edge, and its laser edge is five cycles later.
+    """
+    return first_slot(release, period) + 2 * (slots - 1)
+
+
+def column_control(held):
+    """Text of the column and its control, the filter's preset tied low if held."""
+    text = (ROOT / "benches" / "column_control.inc").read_text()
+    if not held:
+        return text
+    if text.count(COLUMN_LINE) != 1:
+        raise MeasureError("benches/column_control.inc no longer holds the column line that a held loop node rewires")
+    return text.replace(COLUMN_LINE, "xcol    clkcol stop preset_held ") + "vheld   preset_held 0 0\n"
 
 
 def link_control(run, control):
@@ -61,7 +89,9 @@ def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e
 
     conversions holds (conv cycle, laser cycle, conv length in cycles, photon
     delay after the laser edge) for each conversion. vloop presets the loop
-    node by .ic, in which case the supply starts settled.
+    node by .ic, in which case the supply starts settled and the filter's
+    preset is held low. The control would otherwise pull the node to the
+    replica level for 34 cycles after rst_n, which undoes the .ic.
     """
     period = run["period"]
     conv = []
@@ -119,7 +149,7 @@ def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e
         "cw_stop stop 0 20f",
         "",
         "* ---- Column and control -------------------------------------------------",
-        f'.include "{ROOT}/benches/column_control.inc"',
+        column_control(held=vloop is not None),
         f'.model  control d_cosim simulation="ivlng" sim_args=["./{link_control(run, control)}"] delay=1p',
         "",
     ]

@@ -15,10 +15,10 @@ from benches import column, supply  # noqa: E402
 from benches.spice import run_bench  # noqa: E402
 from measure.linearity import MeasureError  # noqa: E402
 
-SETTLE_CYCLES = 40
+RELEASE = 1e-9              # rst_n
+SETTLE_SLOTS = 15           # from the lock voltage
 WINDOW = 2e-6
-CONV_CYCLE = SETTLE_CYCLES + 20
-LASER_CYCLE = CONV_CYCLE + 6
+CONV_DELAY = 20             # cycles from the window's start to conv
 PHOTON = 600e-9
 VECTORS = ["i(vcolumn)", "v(vdd)"]
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -56,10 +56,12 @@ def main():
     period = run["period"]
     vloop = supply.lock_voltage(run, run["vdd"], "power_lock")
 
-    start = column.edge(SETTLE_CYCLES, period)
+    start_cycle = column.first_slot(RELEASE, period) + 2 * SETTLE_SLOTS
+    conv_cycle = start_cycle + CONV_DELAY
+    start = column.edge(start_cycle, period)
     stop = start + WINDOW
-    text = column.deck(run, run["vdd"], release=1e-9,
-                       conversions=[(CONV_CYCLE, LASER_CYCLE, 140, PHOTON)],
+    text = column.deck(run, run["vdd"], release=RELEASE,
+                       conversions=[(conv_cycle, conv_cycle + 6, 140, PHOTON)],
                        stop=stop, vectors=VECTORS, vloop=vloop, control="tdc_control_gates.vvp")
     wave = column.simulate(run, "power", text)
     time = wave["time"]

@@ -93,9 +93,13 @@ xlb30 bl29 bl30 vbiasb vdd_b 0 shrink_stage
 xlb31 bl30 bl31 vbiasb vdd_b 0 shrink_stage
 xlb32 bl31 bl32 vbiasb vdd_b 0 shrink_stage
 
-* ---- Small vloop step after preset release ---------------------------------
-* The step is coupled onto the held loop node through a bench capacitor at
-* 3.5 us, half a microsecond after preset falls.
+* ---- Hold, vloop steps and line gain after preset release ------------------
+* preset falls at 3 us, and the loop node then holds with the pump idle. A
+* bench capacitor couples a step onto it at 3.5 us for the vbias time
+* constant, and a second one at 6.6 us while the replica line carries 6 ns
+* pulses every 10 ns, which gives the line's gain. The droop is taken from
+* 10 us on, long after both steps. The 20 fF capacitor adds about 1% to the
+* loop capacitor.
 vsc   srcc 0 pwl(0 0 {tfast} {vdd})
 rsc   srcc vdd_c 2
 vric  vdd_c vrefc 0
@@ -110,10 +114,15 @@ vprc  princ 0 pwl(0 0 {tfast} {vdd} 3u {vdd} 3.0001u 0)
 xpbc  presetc princ vdd_c 0 sg13g2_buf_1
 xbuc  upc 0 vdd_c 0 sg13g2_buf_1
 xbdc  dnc 0 vdd_c 0 sg13g2_buf_1
-vkc   kick 0 pwl(0 0 3.5u 0 3.50005u 0.1)
+vkc   kick 0 pwl(0 0 3.5u 0 3.50005u 1 6.6u 1 6.60005u 2)
 rkc   kick kickr 100
-ckc   kickr vloopc 200f
-xilc  cl0 0 vdd_c 0 sg13g2_buf_1
+ckc   kickr vloopc 20f
+vlc   linec 0 pulse(0 {vdd} 6.5u 50p 50p 6n 10n 16)
+* The gain is taken on the bare stages, which have no tap latches and read
+* about 15% below shrink_line (25.1 against 29.7 ps/mV at tt, one run of
+* each). Pulses pass the first 17 stages only, so that tap 16 is loaded as in
+* the line, and the other 15 rest on a static input to save run time.
+xilc  cl0 linec vdd_c 0 sg13g2_buf_1
 xlc1  cl0 cl1 vbiasc vdd_c 0 shrink_stage
 xlc2  cl1 cl2 vbiasc vdd_c 0 shrink_stage
 xlc3  cl2 cl3 vbiasc vdd_c 0 shrink_stage
@@ -131,26 +140,28 @@ xlc14 cl13 cl14 vbiasc vdd_c 0 shrink_stage
 xlc15 cl14 cl15 vbiasc vdd_c 0 shrink_stage
 xlc16 cl15 cl16 vbiasc vdd_c 0 shrink_stage
 xlc17 cl16 cl17 vbiasc vdd_c 0 shrink_stage
-xlc18 cl17 cl18 vbiasc vdd_c 0 shrink_stage
-xlc19 cl18 cl19 vbiasc vdd_c 0 shrink_stage
-xlc20 cl19 cl20 vbiasc vdd_c 0 shrink_stage
-xlc21 cl20 cl21 vbiasc vdd_c 0 shrink_stage
-xlc22 cl21 cl22 vbiasc vdd_c 0 shrink_stage
-xlc23 cl22 cl23 vbiasc vdd_c 0 shrink_stage
-xlc24 cl23 cl24 vbiasc vdd_c 0 shrink_stage
-xlc25 cl24 cl25 vbiasc vdd_c 0 shrink_stage
-xlc26 cl25 cl26 vbiasc vdd_c 0 shrink_stage
-xlc27 cl26 cl27 vbiasc vdd_c 0 shrink_stage
-xlc28 cl27 cl28 vbiasc vdd_c 0 shrink_stage
-xlc29 cl28 cl29 vbiasc vdd_c 0 shrink_stage
-xlc30 cl29 cl30 vbiasc vdd_c 0 shrink_stage
-xlc31 cl30 cl31 vbiasc vdd_c 0 shrink_stage
-xlc32 cl31 cl32 vbiasc vdd_c 0 shrink_stage
+xirc  cr17 0 vdd_c 0 sg13g2_buf_1
+xlc18 cr17 cr18 vbiasc vdd_c 0 shrink_stage
+xlc19 cr18 cr19 vbiasc vdd_c 0 shrink_stage
+xlc20 cr19 cr20 vbiasc vdd_c 0 shrink_stage
+xlc21 cr20 cr21 vbiasc vdd_c 0 shrink_stage
+xlc22 cr21 cr22 vbiasc vdd_c 0 shrink_stage
+xlc23 cr22 cr23 vbiasc vdd_c 0 shrink_stage
+xlc24 cr23 cr24 vbiasc vdd_c 0 shrink_stage
+xlc25 cr24 cr25 vbiasc vdd_c 0 shrink_stage
+xlc26 cr25 cr26 vbiasc vdd_c 0 shrink_stage
+xlc27 cr26 cr27 vbiasc vdd_c 0 shrink_stage
+xlc28 cr27 cr28 vbiasc vdd_c 0 shrink_stage
+xlc29 cr28 cr29 vbiasc vdd_c 0 shrink_stage
+xlc30 cr29 cr30 vbiasc vdd_c 0 shrink_stage
+xlc31 cr30 cr31 vbiasc vdd_c 0 shrink_stage
+xlc32 cr31 cr32 vbiasc vdd_c 0 shrink_stage
 
 .option method=gear reltol=1e-4
 
 .control
-save v(vbiasa) v(vbiasb) v(vbiasc) v(vloopb) v(xfilb.vpre) v(vdd_b) v(vdd_c)
+save v(vbiasa) v(vbiasb) v(vbiasc) v(vloopb) v(vloopc) v(xfilb.vpre) v(vdd_b) v(vdd_c)
++ v(cl0) v(cl16)
 + i(vrib) i(vfib) i(vbub) i(vric) i(vfic) i(vbuc) i(vpuc)
 tran 1n 24u
 
@@ -226,5 +237,37 @@ let loop_power_uw = (irefc + ifilc + ibufc + ipmpc) * v(vdd_c)[length(v(vdd_c)) 
 echo "filter_ua = $&filter_ua"
 echo "pump_ua = $&pump_ua"
 echo "loop_power_uw = $&loop_power_uw"
+
+* loop-node droop over a 1.3 us hold
+meas tran vloop_start avg v(vloopc) from=9.99u to=10.01u
+meas tran vloop_end avg v(vloopc) from=11.29u to=11.31u
+meas tran vbias_start avg v(vbiasc) from=9.99u to=10.01u
+meas tran vbias_end avg v(vbiasc) from=11.29u to=11.31u
+let droop_mv = (vloop_end - vloop_start) * 1e3
+let droop_vbias_mv = (vbias_end - vbias_start) * 1e3
+echo "droop_mv = $&droop_mv"
+echo "droop_vbias_mv = $&droop_vbias_mv"
+
+* line gain
+* Each window holds four pulse periods and starts 1 ns before a pulse, where
+* the input and tap 16 are both low, after six pulses that let the line's own
+* switching settle. A pulse width is the window's mean voltage over the
+* supply, and the line length is twice the shrink to tap 16.
+meas tran supply_c avg v(vdd_c) from=6.559u to=6.599u
+meas tran input_before avg v(cl0) from=6.559u to=6.599u
+meas tran tap_before avg v(cl16) from=6.559u to=6.599u
+meas tran input_after avg v(cl0) from=6.619u to=6.659u
+meas tran tap_after avg v(cl16) from=6.619u to=6.659u
+meas tran gain_vbias_before avg v(vbiasc) from=6.559u to=6.599u
+meas tran gain_vbias_after avg v(vbiasc) from=6.619u to=6.659u
+let line_before = 2 * 10n * (input_before - tap_before) / supply_c
+let line_after = 2 * 10n * (input_after - tap_after) / supply_c
+let line_gain = (line_after - line_before) / (gain_vbias_after - gain_vbias_before)
+let line_ns = line_before * 1e9
+let line_gain_ps_per_mv = line_gain * 1e9
+let droop_ps = abs(line_gain * (vbias_end - vbias_start)) * 1e12
+echo "line_ns = $&line_ns"
+echo "line_gain_ps_per_mv = $&line_gain_ps_per_mv"
+echo "droop_ps = $&droop_ps"
 .endc
 .end

@@ -17,9 +17,8 @@ from measure.loop import line_lengths  # noqa: E402
 from measure.waveform import crossings, pulses  # noqa: E402
 
 INTERVAL = 600e-9
-SETTLE_CYCLES = 60          # 30 slots from the preset lock voltage
-CONV_CYCLE = SETTLE_CYCLES + 2
-LASER_CYCLE = CONV_CYCLE + 6
+RELEASE = 1e-9              # rst_n
+SETTLE_SLOTS = 15           # from the lock voltage, the probe included
 RESULT_CYCLES = 8           # stop, done, two cycles to valid, margin
 VLOOP_LOW = 0.0
 VLOOP_HIGH = 0.6
@@ -40,12 +39,17 @@ def lock_voltage(run, supply, name):
 
 
 def convert(run, supply, name):
-    """Settles from the lock voltage, converts the interval, returns code, phase and line length."""
+    """Settles from the lock voltage and converts the interval.
+
+    Returns the code, the stop's phase, the line length at the probe, the lock
+    voltage and the number of references before the conversion.
+    """
     vloop = lock_voltage(run, supply, f"{name}_lock")
     period = run["period"]
-    laser = column.edge(LASER_CYCLE, period)
+    laser_cycle = column.probe_cycle(RELEASE, period, SETTLE_SLOTS) + 5
+    laser = column.edge(laser_cycle, period)
     stop = laser + INTERVAL + RESULT_CYCLES * period
-    text = column.deck(run, supply, release=1e-9, conversions=[(CONV_CYCLE, LASER_CYCLE, 140, INTERVAL)],
+    text = column.deck(run, supply, release=RELEASE, conversions=[(laser_cycle - 6, laser_cycle, 140, INTERVAL)],
                        stop=stop, vectors=VECTORS, vloop=vloop)
     wave = column.simulate(run, name, text)
     time = wave["time"]
@@ -63,8 +67,10 @@ def convert(run, supply, name):
         raise MeasureError(f"at {supply} V: {failure}") from None
 
     references = [pulse for pulse in pulses(time, wave["v(xcol.pulse)"], half) if pulse[0] < laser_edge - period]
+    if not references:
+        raise MeasureError(f"at {supply} V: no reference before the conversion")
     lengths = line_lengths(references, pulses(time, wave[f"v(xcol.xline.tap{TAP})"], half), TAP)
-    return code, stop_edge - before, lengths[-1][1], vloop
+    return code, stop_edge - before, lengths[-1][1], vloop, len(references)
 
 
 def main():
@@ -75,8 +81,9 @@ def main():
         jobs = {key: pool.submit(convert, run, supply, f"supply_{key}") for key, supply in supplies.items()}
         results = {key: job.result() for key, job in jobs.items()}
 
-    for key, (code, phase, length, vloop) in results.items():
+    for key, (code, phase, length, vloop, slots) in results.items():
         print(f"code_{key} = {code}")
+        print(f"settle_slots_{key} = {slots}")
         print(f"stop_phase_{key}_ps = {phase * 1e12:.1f}")
         if length is None:
             print(f"line_{key}_unmeasured = 1")
@@ -84,7 +91,7 @@ def main():
             print(f"line_{key}_ns = {length * 1e9:.4f}")
         print(f"vloop_lock_{key}_v = {vloop:.4f}")
     typical = results["typical"][0]
-    move = max(abs(code - typical) for code, _, _, _ in results.values())
+    move = max(abs(code - typical) for code, *_ in results.values())
     print(f"code_move_lsb = {move}")
 
 

@@ -46,3 +46,27 @@ def test_control_not_built_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(column, "ROOT", tmp_path)
     with pytest.raises(MeasureError, match="not built"):
         column.link_control({"folder": tmp_path}, "tdc_control.vvp")
+
+
+# Sequencer timing and the held loop node
+
+@pytest.mark.parametrize("release, slot", [(1e-9, 34), (100e-9, 54)])
+def test_first_slot_after_the_preset_hold(release, slot):
+    # edge n rises at 2.5 ns + 5 n ns, and preset falls on the 34th edge after rst_n
+    assert column.first_slot(release, 5e-9) == slot
+    assert column.probe_cycle(release, 5e-9, 15) == slot + 28
+
+
+def test_held_loop_node_rewires_the_preset_only():
+    held = column.column_control(held=True)
+    assert "xcol    clkcol stop preset_held " in held
+    assert "vheld   preset_held 0 0" in held
+    assert held.count("preset_d") == column.column_control(held=False).count("preset_d") - 1
+
+
+def test_held_loop_node_without_the_column_line_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "column_control.inc").write_text("xcol clkcol stop preset_d cal_d\n")
+    monkeypatch.setattr(column, "ROOT", tmp_path)
+    with pytest.raises(MeasureError, match="column line"):
+        column.column_control(held=True)
