@@ -76,6 +76,16 @@ xl30 tap30 clr_n      q30 vdd vss tap_latch
 xl31 tap31 clr_n      q31 vdd vss tap_latch
 xl32 tap32 clr_last_n q32 vdd vss tap_latch_last
 
+* The other three row ends hold dummy units, and xs33 shares its unit with
+* a dummy latch. They are tied to vdd, so that each rests in a fixed state.
+xsd1  vdd   dtap1 vdd vdd vss shrink_stage
+xsd2  vdd   dtap2 vdd vdd vss shrink_stage
+xsd3  vdd   dtap3 vdd vdd vss shrink_stage
+xld1  dtap1 vdd   dq1  vdd vss tap_latch
+xld2  dtap2 vdd   dq2  vdd vss tap_latch
+xld3  dtap3 vdd   dq3  vdd vss tap_latch
+xld33 vdd   vdd   dq33 vdd vss tap_latch
+
 * Estimated wire loads at 0.2 fF/um. A tap runs 10 um to the next stage
 * and its latch, vbias and the clears run 200 um along the two rows, and
 * every q runs 50 um to the encoder.
