@@ -147,10 +147,10 @@ that held and its disposition.
      - breaks a row
      - The end flip-flop's clock passes a replica of the stop's path, so the capture
        lead is about the flip-flop's setup time, between 0 and s - delta.
-     - benches/line_check.sp measured a capture lead of 49 ps at tt, 34 ps at ff_cold
-       and 91 ps at ss_hot, before the stage was resized; a sweep of stops across a
-       clock edge in the shrink bench is still to come and is listed in
-       signoff/pending
+     - ``make capture`` (benches/line_check.sp) measured a capture lead of 49 ps at
+       tt and 91 ps at ss_hot on the circuits of the drawn-line revision; a sweep
+       of stops across a clock edge in the shrink bench is still to come and is
+       listed in signoff/pending
    * - 2.4
      - A dark count in the half cycle before the laser edge ends the pulse on the laser
        edge, and a valid false code is given while the real echo is lost.
@@ -165,3 +165,60 @@ that held and its disposition.
      - Transitions to be taken from the latch outputs, or each latch's threshold
        measured in the same mismatch sample.
      - still open, listed in signoff/pending
+
+4. Review of the revised plan
+=============================
+
+After the first whole column had run, the plan was revised and read again
+against the specification, the revised plan and the column's own failure notes.
+The table gives each case that held, its fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3.1
+     - The first references after an idle line were 100, 47 and 30 ps off. A
+       conversion after an idle sees the same error, and the boundary code takes
+       31/32 of it.
+     - breaks rows
+     - The cause is removed at the bias (doc/failures.rst, notes 13 and 16): the
+       preset replica runs at all times, so the release no longer kicks nbias, and
+       the follower recovers within the 3.6 ns between the last stage's switching
+       and the next reference. The idle shift has a budget of 15 ps.
+     - frame bench (idle_shift_ps at every corner), startup bench (tau_vbias_ns)
+   * - 3.2
+     - The first reference after a conversion differs from the last one before it
+       by more than one correction, so the step row counted up to three.
+     - breaks a row
+     - The last slot before a conversion is a probe that pumps nothing, the first
+       slot after it decides nothing, and step_ps counts references exactly one
+       correction apart.
+     - tdc_control testbench (probe and first slot checked in both phases), frame
+       bench (step_ps, idle_shift_ps)
+   * - 3.3
+     - A capture point of one setup time of sg13g2_dfrbp_1 lies beyond
+       s - abs(delta) at slow process.
+     - breaks a row
+     - The end flip-flop's clock is to get about half a setup time of kit-cell
+       delay and Toff is to be shortened to match.
+     - not built yet, listed in signoff/pending (capture_sweep)
+   * - 3.4
+     - From a preset 1 ns fast, lock needs about 256 cycles and the frame about 372.
+     - breaks rows and CI
+     - Preset held 32 cycles after rst_n, the preset window 0.8 ns, lock budgeted
+       at 250 cycles, and the frame capped at 350 cycles.
+     - frame bench (lock_cycles, preset_line_ns, at most 350 cycles), testbench
+       (preset hold counted edge by edge)
+   * - 3.5
+     - The CI table added up to about 500 CPU minutes against 480.
+     - breaks the CI aim
+     - The power and supply benches start from the lock voltage with the loop
+       node held by .ic, the frame is capped at 350 cycles, and the budget is 75
+       minutes on 8 cores of the slower machine.
+     - the README's table of run times

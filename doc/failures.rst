@@ -171,3 +171,119 @@ cycle of about seven slots with jumps of 30 to 70 ps, where run E gave 56.8 ps a
 reltol 1e-4 with the old preset. Whether the tolerance or the preset causes the
 rise has not been separated yet, and dither is listed in signoff/pending with both
 figures.
+
+13. Bias kicked by the preset release
+=====================================
+
+A block run at tt (bias_ref, charge_pump with up and dn low, loop_filter,
+vbias_buffer, interval_gen and shrink_line, references every 10 ns with idles of
+50 ns and 300 ns between bursts, a deck outside the project's benches) showed
+two disturbances at the release. The loop node fell by 0.75 mV when the preset
+switch opened, about 37 ps of line length. nbias jumped by 20 mV and rang for
+hundreds of nanoseconds, because the two nbias mirrors of the replica were
+switched at their sources and their gate charge moved onto nbias when they
+turned off. The first references after the release differed by 66, 53 and 15 ps.
+
+A first fix steered both mirrors into vdd after the release instead of
+switching them, with the switch on the loop node cut to 0.3 um and a half-size
+dummy on the inverted preset. The loop node then stepped by 0.095 mV at the
+release, but nbias still jumped by 10 mV, because the follower replica's sink
+left triode when it was steered away from the replica's output near 0.12 V.
+The replica now runs at all times and preset only closes the switches onto the
+loop node. In the same run, nbias and pbias then held within 0.1 mV through
+the release, and the first references after it were within 9 ps of each other,
+which is the scatter between references in that run. The replica costs about
+22 uA more at tt. The source of the replica went from 49 to 51 units and back
+to 49 while the steered versions were tried, and 49 units sit closest to lock
+at tt and ff_cold.
+
+14. Idle shift of about 20 ps
+=============================
+
+In the same block run, the first reference after an idle of 50 ns or 300 ns was
+about 20 ps shorter than the references before the idle, with the loop node
+held by the loop capacitor alone and the pump idle. vbias sits 0.7 to 0.8 mV
+lower while references run every 10 ns than after an idle. After each reference
+vbias recovers most of its dip within 5 ns, and a tail of about 0.45 mV decays
+with a time constant near 25 ns, which adds up over references 10 ns apart. The
+node that carries the tail has not been found. The loop node, pbias and nbias
+move by less than the tail in that window. Note 16 gives the cause and the fix.
+
+15. Preset far from lock at the slow corners, measured
+======================================================
+
+The lock voltage of the loop node, by bisection on the line with the follower
+and bias in transistors (the shrink deck's lock search), against the preset
+level of the start-up bench, both from the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock (V)
+     - Preset, old filter (V)
+     - Preset, steered filter, 49 units (V)
+   * - tt
+     - 0.1228
+     - 0.1258
+     - 0.1175
+   * - ff_cold
+     - 0.1233
+     -
+     - 0.1119
+   * - ss_hot
+     - 0.1937
+     - 0.1364
+     -
+   * - ss_cold
+     - 0.1216
+     - 0.0679
+     - 0.0610
+
+The lock voltage is close to 0.12 V at three corners and 0.19 V at ss_hot, while
+the preset falls 54 to 57 mV short at both slow corners. At ss_cold the follower
+replica's sink has about 60 mV across it and leaves saturation, so the replica
+carries less than the follower at lock. The loop node at lock lies below the
+0.3 V that the pump and the replica need at every corner. The stage is to be
+resized for more overdrive, so that the loop node locks between 0.3 and 0.75 V,
+and the replica is then to be retuned. That change moves every figure of the
+line and was not made in this revision.
+
+16. Idle shift from the follower's recovery
+===========================================
+
+A closer look at the run of note 14 showed no slow node. Each reference pulls
+vbias down by about 4 mV while its falling edge crosses the line, and vbias
+recovers with the follower's time constant of about 1.3 ns. The next reference
+starts only 3.6 ns after the last stage has switched, so it meets vbias still
+0.8 mV low, while a reference after an idle meets a settled vbias. The slow
+drift that looked like a tail was the bias still settling from the preset
+release.
+
+The follower's source now carries about 69 uA instead of 37 uA, from 100 units
+of L = 1 um instead of L = 2 um, which halves its gate area on pbias. The
+follower has 15 fingers, so that each finger carries the preset replica's
+current. A first try with 200 units of L = 2 um settled only 693 ns after the
+ramp at ss_hot in the start-up bench, because pbias then carried twice the gate
+area. With the final follower and the replica of note 13 (source at 51 units),
+the start-up bench settled in 0, 265.5, 81.5 and 63.5 ns after the ramp at tt,
+ss_hot, ff_cold and ss_cold, with vbias time constants of 0.64, 0.73, 0.60 and
+0.49 ns. In the block run of note 13 at tt, vbias before a reference then
+differed by 0.2 mV between an active and an idle line, and the first reference
+after an idle of 50 ns or 300 ns was within the 9 ps scatter of its
+neighbours. The follower and the replica add about 70 uW to the column at tt.
+
+17. Drawn line far slower than its schematic
+============================================
+
+The first drawn shrink_line, extracted with capacitance only, locked in its own
+bench (the line alone behind kit buffers, vbias through 1 kOhm) at 0.599 V at
+tt, 0.913 V at ss_hot, 0.548 V at ff_cold and 0.824 V at ss_cold, against 0.520,
+0.566, 0.501 and 0.609 V for the schematic without wire loads in the same bench.
+A first draft with clr_n routed beside the tap track did not lock at ss_hot at
+all, because its coupling doubled the tap and mid loads. clr_n was moved to the
+far side of the track band, vbias to Metal3 over the vss rail, and mid became a
+short Metal1 link. Each tap now carries about 4.2 fF of wiring against the 2 fF
+that the schematic assumes, and ss_hot keeps 37 mV below the 0.95 V limit of the
+row. The column still simulates the schematic, and the stage is to be resized
+with the extracted loads before the extracted line replaces it.

@@ -1,0 +1,110 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst   Block benches at the crossings of the ranges
+.. ----------------------------------------------------------------------------
+
+===========================
+radarcolumn range crossings
+===========================
+
+1. Crossings
+============
+
+The four corners of the sign-off pair slow process with the low supply and fast
+process with the high supply and cold. The crossings below are the cases that
+those corners leave out. Slow and cold is the corner ss_cold, which CI runs. The
+other three are corners of signoff/crossings.toml, and ``make crossings`` runs
+the shrink bench (nominal devices, no mismatch sample) and the start-up bench at
+each of them, outside CI. The table lists the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ff_hot_low
+     - ff
+     - 1.08
+     - 85
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.2
+     - 27
+     - wcs
+   * - ss_bcs
+     - ss
+     - 1.2
+     - 27
+     - bcs
+
+2. Results
+==========
+
+The figures below come from the schematic with estimated wire loads, in runs of
+``signoff sim`` on the circuits of this revision. The shrink bench gives the
+line's open-loop figures and holds neither the loop filter nor the follower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - DNL (LSB)
+     - INL (LSB)
+     - delta (ps)
+     - Lock vbias (V)
+     - Thermometer
+   * - ff_hot_low
+     - 0.062
+     - 0.293
+     - -33.3
+     - 0.451
+     - follows the width
+   * - ff_wcs
+     - 0.060
+     - 0.299
+     - -24.8
+     - 0.485
+     - follows the width
+   * - ss_bcs
+     - 0.044
+     - 0.148
+     - -17.9
+     - 0.605
+     - follows the width
+
+The line converts at every crossing, with DNL and INL well inside the
+specification's limits. delta misses its 23 ps budget at ff_hot_low and ff_wcs,
+as it does at some corners, and stays on the list of open budgets.
+
+The start-up bench gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - settle_ns printed
+     - vbias at preset (V)
+     - vbias time constant (ns)
+   * - ff_hot_low
+     - 23000
+     - 0.450
+     - 1.05
+   * - ff_wcs
+     - 23000
+     - 0.458
+     - 0.90
+   * - ss_bcs
+     - 19.5
+     - 0.627
+     - 0.47
+
+At ss_bcs the bias settles within the row. At both fast crossings the bench
+prints the whole window, 23 us, because its check for a bias that never started
+treats any vbias below 0.5 V as stuck. Fast devices lock the line at a vbias of
+0.45 to 0.49 V (table above), so the check is wrong there, and the settling time
+itself was not read from these runs. The check is to be based on the corner's
+own lock voltage. Until then the fast crossings count as misses of the start-up
+row and are listed in signoff/pending (crossings).

@@ -39,47 +39,54 @@ file. tdc_control is synthesisable SystemVerilog in rtl/ and runs inside ngspice
 through d_cosim on Icarus, with every control output reaching the blocks through a
 kit standard-cell buffer in transistors.
 
+At power-up the control holds the loop node at a replica level for 32 cycles
+after rst_n rises. Once conv is registered no further slot starts, the last slot
+before the conversion is a probe whose decision is not pumped, and the first slot
+after it decides nothing, so that a conversion sees the line that the last
+reference saw. Only three flip-flops run on the free clock, and every other
+register is clock-gated with sg13g2_lgcp_1.
+
 ## 2. Results
 
-All figures below come from the schematic, with estimated wire loads, since
-shrink_line is not drawn yet. Run C is `.ci/run` on a clean clone of commit 001c204
-with an empty HOME on 2026-12-21, which ended in SIGNOFF OPEN. Run A is an earlier
-`signoff run signoff/radarcolumn.toml` on a clean clone of commit 768be22, with the
-same circuits, and gave the same figures. Run E is `.ci/run` on a clean clone of
-commit b746605, in a folder whose path holds capitals, with an empty HOME on
-2026-12-22. Its shrink, startup and supply figures and its frame figures at tt are
-those of run C, and its frames at ss_hot and ss_cold again found no lock. Run E had
-not finished its frame at ff_cold, its power bench or its planted fault when this
-page was written. A figure given for one corner comes from that
-corner's run. The table gives each row of the specification with its limit.
+Run G is this revision on the working tree that became the commit, one
+`signoff sim` a bench and corner on the machine of run F (8 cores, AMD EPYC),
+started at 21:45 UTC on 2026-12-22. Run F is `.ci/run` of commit fa322e4, whose
+shrink circuits this revision keeps. Every figure below comes from the
+schematic with estimated wire loads. The drawn line passes its own sign-off
+(section 5) but is not yet in the column's benches. The table gives each row of
+the specification with its limit.
 
 | Row | Limit | tt | ff_cold | ss_hot | ss_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
-| lsb_ps (frame) | 140.4 to 171.6 | 153.6 | 152.5 | no lock | no lock | C | pending |
-| lock_cycles (frame) | 400 | 166.6 | 322.5 | no lock | no lock | C | pending |
-| dither_ps (frame) | 50 | 37.6 | 56.8 | no lock | no lock | C | pending |
-| step_ps (frame) | 20 | 117.8 | 77.4 | no lock | no lock | C | pending |
-| interval_error_lsb (frame, tt) | 2 | 0.66 | | | | C | met |
-| interval_error_lsb (frame) | 2 | 0.66 | 0.45 | no lock | no lock | C | pending |
-| dnl_lsb (shrink, worst of 8) | 0.6 | 0.21 | 0.15 | 0.32 | 0.33 | C | met |
-| inl_lsb (shrink, worst of 8) | 1 | 0.43 | 0.59 | 0.48 | 0.52 | C | met |
-| settle_ns (startup) | 500 | 24.5 | 101.5 | 342.5 | 153.5 | C | met |
-| code_move_lsb (supply) | 1 | 0 | | | | C | met |
-| column_uw (power) | 500 | 527.2 | | | | C | pending |
-| dnl stretch | 0.3 | 0.21 | 0.15 | 0.32 | 0.33 | C | printed, missed at ss_hot and ss_cold |
+| lsb_ps (frame) | 140.4 to 171.6 | 154.01 | 152.6 | no lock | no lock | G | pending |
+| lock_cycles (frame) | 400 | 156.6 | 80.5 | no lock | no lock | G | pending |
+| dither_ps (frame) | 50 | 39.26 | 93.62 | no lock | no lock | G | pending |
+| step_ps (frame) | 20 | 30.56 | 71.57 | 63.21 | 49.49 | G | pending |
+| interval_error_lsb (frame, tt) | 2 | 0.518 | | | | G | met |
+| interval_error_lsb (frame) | 2 | 0.518 | 0.445 | 6.535 | 4.004 | G | pending |
+| dnl_lsb (shrink, worst of 8) | 0.6 | 0.21 | 0.15 | 0.32 | 0.33 | F | met |
+| inl_lsb (shrink, worst of 8) | 1 | 0.43 | 0.59 | 0.48 | 0.52 | F | met |
+| settle_ns (startup) | 500 | 0 | 79.5 | 250.5 | 49.5 | G | met |
+| code_move_lsb (supply) | 1 | 0 | | | | G | met |
+| column_uw (power) | 500 | 425.86 | | | | G | met |
+| dnl stretch | 0.3 | 0.21 | 0.15 | 0.32 | 0.33 | F | printed, missed at ss_hot and ss_cold |
 
-The frame also prints the line
-length at the preset (4.51 ns at tt, 3.78 ns at ff_cold) and the shift at the preset
-release, which sets step_ps at tt. The supply bench printed codes of 3842 at 1.08,
-1.2 and 1.32 V, with the stop 306, 255 and 220 ps after its clock edge and the line at
-5.12, 5.12 and 5.10 ns. The power figure splits into 198.2 uW for the analog column
-and 329.0 uW for tdc_control from OpenSTA, with the activity that the gate-level
-control dumped in the same run. The start-up bench prints a vbias time constant of
-1.22 ns at tt, 1.12 ns at ff_cold, 1.44 ns at ss_hot and 0.91 ns at ss_cold, against a
-budget of 1 ns. The planted start-up fault (tests/faults/bias_startup.patch) failed the startup row
-in run C. Run on a patched copy with `signoff sim`, it took settle_ns to 630 ns at tt,
-1.0 us at ss_hot, 397 ns at ff_cold and 2.2 us at ss_cold. The reasons for each unmet row are
-in signoff/pending, and the design failures met on the way are in doc/failures.rst.
+The frame also prints the line at the preset release (5.39 ns at tt, 4.72 ns at
+ff_cold, 6.83 ns at ss_cold and beyond 10.6 ns at ss_hot) and the idle shift, the change from the
+last probe before a conversion to the first reference after it (12.7 ps at tt,
+49.6 ps at ff_cold, 30.8 ps at ss_hot and 12.7 ps at ss_cold against a budget
+of 15 ps). In run F
+the first references after an idle had differed by up to 100 ps. The power figure splits into 262.9 uW for the analog column and 163.0 uW for
+tdc_control from OpenSTA, with the activity that the gate-level control dumped
+in the same run (329.0 uW in run F). The supply
+bench gave code 3841 at 1.08, 1.2 and 1.32 V, with the stop 307, 255 and 221 ps
+after its clock edge and the line at 4.968, 4.963 and 4.948 ns. The start-up
+bench gives a vbias time constant of 0.63 ns at tt, 0.58 ns at ff_cold and
+0.72 ns at ss_hot and 0.47 ns at ss_cold, inside the 1 ns budget. The slow corners still do not lock,
+because the replica preset sits 54 to 57 mV below the lock voltage there. The
+reasons for each unmet row are in signoff/pending, and the design failures met
+on the way are in doc/failures.rst. The crossings of the ranges that the corners
+leave out are in doc/crossings.rst.
 
 ## 3. Sign-off
 
@@ -88,8 +95,10 @@ specification from the project's benches. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the list in signoff/pending, which CI prints.
 
-The test command runs pytest, the control testbench and `signoff run` on each
-configuration in signoff/:
+The test command builds the control and the layout, then runs pytest, the
+control testbench and `signoff run` on each configuration in signoff/ side by
+side (signoff/radarcolumn.toml for the column, signoff/shrink_line.toml for the
+drawn line):
 
     make test
 
@@ -98,25 +107,25 @@ The main job, the frame bench at the typical corner with its figures printed:
     make frame CORNER=tt
 
 Any other bench runs the same way (`make shrink`, `make startup`, `make supply`,
-`make power`).
+`make power`, and `make capture` for the end flip-flop's capture point, which
+no row names). `make crossings` runs the block benches at the crossings of the
+ranges (doc/crossings.rst), outside CI.
 
-The table lists the wall time of one run of each bench in run C and in run E, both
-on 8 cores with one ngspice process a run. signoff runs the corners and samples in
-parallel, so a whole `make test` takes about as long as the slowest frame run. The
-machine of run E was three to four times slower than that of run C. Run C took about
-30 minutes, of which the specification check took 1671 s. The frame is the bench to
-shorten, because it sets that time. The time-outs in signoff/radarcolumn.toml
-(240 minutes for the frame, 180 for supply, 120 for power and 90 for shrink) leave
-room for a slower machine with two cores.
+The table gives the processor time of one run of each bench in run G, on this
+project's slower machine (8 cores, AMD EPYC), where the first column's frame
+had taken 114 to 148 minutes a corner. The runs shared the 8 cores with up to
+eleven other ngspice runs. signoff runs the corners and samples side by side, so
+the frame of about 50 minutes sets the length of the whole run.
 
-| Bench | Runs in CI | Minutes a run, run C | Minutes a run, run E |
-|---|---|---|---|
-| frame | 4 corners | 18 to 25 | 117 at ss_hot, 134 at tt |
-| shrink | 4 corners, 8 samples | 1 to 2 | 5.4 to 10.4 |
-| startup | 4 corners | under 1 | 2.9 to 3.7 |
-| supply | tt, three supplies in parallel | 6 | 37.7 |
-| power | tt | 14 | over 65 |
-| planted fault (startup) | 4 corners | under 1 | not reached |
+| Bench | Runs in CI | CPU minutes a run, run G |
+|---|---|---|
+| frame (350 cycles) | 4 corners | 51.5 at tt, 40.6 at ss_hot, 48.3 at ss_cold, 62.0 at ff_cold |
+| shrink | 4 corners, 8 samples | 52.5 at tt for all 8 samples, 9.7 minutes wall |
+| startup | 4 corners | 3.6 at tt (run of 21:40) |
+| supply | tt, three supplies side by side | 80.7 for the three |
+| power | tt | 72.4 |
+| shrink_line (DRC, LVS, extraction, one row) | 4 corners | 5.4 in all |
+| planted faults | startup at 4 corners, layout by LVS | startup 2.7 wall in run F, layout within the shrink_line line |
 
 ## 4. Repository
 
@@ -128,11 +137,32 @@ The table lists the folders.
 | rtl/ | tdc_control.sv, its d_cosim wrapper and the Icarus build |
 | tb/ | self-checking testbench of tdc_control |
 | benches/ | ngspice decks, command benches and the SPAD pixel model |
+| layout/ | the Magic script of shrink_line, its make rules and its picture's generator |
 | measure/ | Python measurement code (DNL and INL, raw files, loop and code checks) |
 | tests/ | pytest, with own inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the copy of the locked limits, radarcolumn.toml and pending |
-| doc/ | design_review.rst and failures.rst |
+| signoff/ | the copy of the locked limits, radarcolumn.toml, shrink_line.toml, crossings.toml and pending |
+| doc/ | design_review.rst, failures.rst, crossings.rst and the layout picture |
 
 Python packages come from PyPI (pytest and numpy, in requirements.txt). ngspice 45,
-Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT and `signoff` are taken from the
-machine, and .ci/run stops if one is missing.
+Icarus Verilog, Yosys, OpenSTA, Magic, KLayout, the IHP SG13G2 kit under
+$PDK_ROOT and `signoff` are taken from the machine, and .ci/run stops if one of
+the commands is missing.
+
+## 5. Layout
+
+shrink_line is drawn by layout/shrink_line.tcl from the kit's device generators
+in Magic. A unit holds one stage and its tap latch, and 32 units sit in two rows
+of 16 that run in opposite directions, with a dummy unit at each row end. Stage j
+sits beside stage 33 - j, every tap wire has the same length through the fold,
+and the 32 starving devices come from one generator cell in one orientation. The
+block is about 331 um by 13.4 um. No GDS is committed, and `make layout` builds
+it into build/layout/ with its extracted netlist (capacitance only).
+
+![shrink_line layout](doc/shrink_line_layout.png)
+
+signoff/shrink_line.toml holds DRC, LVS and one row on the line alone, its
+open-loop lock voltage behind kit buffers, which must lie between 0.45 and 0.95 V.
+In its own sign-off the extracted line locked at 0.599 V at tt, 0.548 V at
+ff_cold, 0.913 V at ss_hot and 0.824 V at ss_cold, with no DRC error and a
+matched LVS. The planted fault (tests/faults/layout_tap_wire.patch) leaves one
+tap wire off and is caught by LVS.
