@@ -84,7 +84,8 @@ def link_control(run, control):
     return name
 
 
-def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e-9, control="tdc_control.vvp"):
+def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e-9, control="tdc_control.vvp",
+         reltol=None):
     """A whole-column deck.
 
     conversions holds (conv cycle, laser cycle, conv length in cycles, photon
@@ -155,6 +156,8 @@ def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e
     ]
     if vloop is not None:
         lines.append(f".ic v(xcol.vloop)={vloop:.6f}")
+    if reltol is not None:
+        lines.append(f".options reltol={reltol:g}")
     lines += [
         f".tran 20p {stop:.6e} 0 200p",
         ".save " + " ".join(vectors),

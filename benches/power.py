@@ -20,6 +20,7 @@ SETTLE_SLOTS = 15           # from the lock voltage
 WINDOW = 2e-6
 CONV_DELAY = 20             # cycles from the window's start to conv
 PHOTON = 600e-9
+RELTOL = 1e-3               # the window's mean power, not the timing of single edges
 VECTORS = ["i(vcolumn)", "v(vdd)"]
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
@@ -62,7 +63,8 @@ def main():
     stop = start + WINDOW
     text = column.deck(run, run["vdd"], release=RELEASE,
                        conversions=[(conv_cycle, conv_cycle + 6, 140, PHOTON)],
-                       stop=stop, vectors=VECTORS, vloop=vloop, control="tdc_control_gates.vvp")
+                       stop=stop, vectors=VECTORS, vloop=vloop, control="tdc_control_gates.vvp",
+                       reltol=RELTOL)
     wave = column.simulate(run, "power", text)
     time = wave["time"]
     inside = (time >= start) & (time <= stop)

@@ -287,3 +287,16 @@ short Metal1 link. Each tap now carries about 4.2 fF of wiring against the 2 fF
 that the schematic assumes, and ss_hot keeps 37 mV below the 0.95 V limit of the
 row. The column still simulates the schematic, and the stage is to be resized
 with the extracted loads before the extracted line replaces it.
+
+18. Power bench last in the CI queue
+====================================
+
+signoff starts the runs of the column's configuration in the order of the
+specification's rows, so the power bench, whose row is among the last, starts
+only when the frame runs and most shrink samples have ended. In the clean-clone
+CI run of commit a7bf819 (run H) it started 44 minutes after .ci/run, and at the
+72 CPU minutes that it took in run G the whole run would end near 120 minutes,
+at CI's limit. The power deck now runs at reltol 1e-3 instead of 2e-4, because its
+figure is the mean power of a 2 us window and not the timing of single edges.
+The power bench alone at tt at the new tolerance gave 428.53 uW against 425.86 uW
+in run G.

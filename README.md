@@ -123,7 +123,7 @@ the frame of about 50 minutes sets the length of the whole run.
 | shrink | 4 corners, 8 samples | 52.5 at tt for all 8 samples, 9.7 minutes wall |
 | startup | 4 corners | 3.6 at tt (run of 21:40) |
 | supply | tt, three supplies side by side | 80.7 for the three |
-| power | tt | 72.4 |
+| power | tt | 72.4 at reltol 2e-4, 39.2 at the 1e-3 that the deck now uses (doc/failures.rst, note 18) |
 | shrink_line (DRC, LVS, extraction, one row) | 4 corners | 5.4 in all |
 | planted faults | startup at 4 corners, layout by LVS | startup 2.7 wall in run F, layout within the shrink_line line |
 
