@@ -99,7 +99,8 @@ bench or run that covers it.
      - About 35 free-running flip-flops took 250 uW of clock power and left 10 uW of
        margin.
      - degrades margin
-     - The counter and the output register are clock-gated with sg13g2_lgcp_1.
+     - Every register is clock-gated with sg13g2_lgcp_1, and no flip-flop runs on
+       the free clock. The counter's upper bits are clocked only on a carry.
      - power row
    * - 1.10
      - A 600 ns interval is a whole number of periods, so its stop lands next to a

@@ -44,6 +44,8 @@ module tdc_control (
     logic        released;
     logic        slot_start;
     logic        slot_running;
+    logic        slot_enable;
+    logic        slot_clk;
     logic        pump;
     logic        decide;
     logic        resumed;
@@ -54,9 +56,14 @@ module tdc_control (
     logic        sequence_enable;
     logic        event_enable;
     logic        event_clk;
+    logic        preset_clk;
     logic [8:0]  edge_count;
+    logic [1:0]  count_low;
+    logic [8:2]  count_high;
     logic        count_enable;
     logic        count_clk;
+    logic        carry_enable;
+    logic        carry_clk;
     logic        result_load;
     logic        calibrating;
     logic        in_flight;
@@ -69,13 +76,18 @@ module tdc_control (
 
     // ---- Slot phase and pump -----------------------------------------------
 
-    // These three flip-flops and the latches of the three clock gates are the
-    // only cells on the free clock. slot_start is low for the cycle after
-    // every slot boundary, which is also the clear pulse of latch 32.
+    // slot_start is low for the cycle after every slot boundary, which is
+    // also the clear pulse of latch 32. The slot clock stops once the slots
+    // have stopped and the last pump pulse has ended. No flip-flop runs on
+    // the free clock, only the latches of the slot, event, count and falling
+    // gates.
     assign slot_running = released && (state == CALIBRATE || state == PROBE);
     assign pump         = slot_start && decide && released && state == CALIBRATE;
+    assign slot_enable  = slot_running || !slot_start || up || dn;
 
-    always_ff @(posedge clk or negedge run_n) begin
+    sg13g2_lgcp_1 slot_gate (.GCLK(slot_clk), .CLK(clk), .GATE(slot_enable));
+
+    always_ff @(posedge slot_clk or negedge run_n) begin
         if (!run_n) begin
             slot_start <= 1'b1;
             up         <= 1'b0;
@@ -91,10 +103,9 @@ module tdc_control (
 
     // ---- Event clock -------------------------------------------------------
 
-    // The synchroniser, the sequencer and the output register share one gated
-    // clock, enabled only on the edges where one of them can change. It runs
-    // whenever preset is high, so the synchroniser is clocked while rst_n is
-    // low and needs no free clock.
+    // The sequencer and the output register share one gated clock, enabled
+    // only on the edges where one of them can change. The sequencer holds
+    // while preset is high, so the hold does not clock either of them.
     always_comb begin
         case (state)
             CALIBRATE: sequence_enable = conv || (slot_start && !decide);
@@ -105,13 +116,18 @@ module tdc_control (
         endcase
     end
 
-    assign event_enable = !released || sequence_enable || result_load || (valid && !conv);
+    assign event_enable = (released && sequence_enable) || result_load || (valid && !conv);
 
     sg13g2_lgcp_1 event_gate (.GCLK(event_clk), .CLK(clk), .GATE(event_enable));
 
     // ---- Reset synchroniser and preset hold --------------------------------
 
-    always_ff @(posedge event_clk or negedge rst_n)
+    // The synchroniser and the release flip-flop are clocked through a gate
+    // behind the counter's that is open while preset is high, so the
+    // synchroniser is clocked while rst_n is low and needs no free clock.
+    sg13g2_lgcp_1 preset_gate (.GCLK(preset_clk), .CLK(count_clk), .GATE(preset));
+
+    always_ff @(posedge preset_clk or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
 
@@ -119,7 +135,7 @@ module tdc_control (
 
     // The coarse counter times the hold. preset falls on the 34th rising edge
     // after rst_n rises, two in the synchroniser and 32 of hold.
-    always_ff @(posedge event_clk or negedge run_n)
+    always_ff @(posedge preset_clk or negedge run_n)
         if (!run_n)         released <= 1'b0;
         else if (!released) released <= (edge_count == PRESET_CYCLES - 9'd1);
 
@@ -238,20 +254,40 @@ module tdc_control (
 
     sg13g2_lgcp_1 count_gate (.GCLK(count_clk), .CLK(clk), .GATE(count_enable));
 
+    // Only the two low bits see every counted edge. The upper bits are
+    // clocked through a second gate on the edges that carry into them or
+    // clear the counter.
     always_ff @(posedge count_clk or negedge run_n)
-        if (!run_n)                  edge_count <= 9'd0;
-        else if (state == WAIT_FIRE) edge_count <= 9'd0;
-        else                         edge_count <= edge_count + 9'd1;
+        if (!run_n)                  count_low <= 2'd0;
+        else if (state == WAIT_FIRE) count_low <= 2'd0;
+        else                         count_low <= count_low + 2'd1;
+
+    assign carry_enable = &count_low || state == WAIT_FIRE;
+
+    sg13g2_lgcp_1 carry_gate (.GCLK(carry_clk), .CLK(count_clk), .GATE(carry_enable));
+
+    always_ff @(posedge carry_clk or negedge run_n)
+        if (!run_n)                  count_high <= 7'd0;
+        else if (state == WAIT_FIRE) count_high <= 7'd0;
+        else                         count_high <= count_high + 7'd1;
+
+    assign edge_count = {count_high, count_low};
 
     // ---- Thermometer encoder -----------------------------------------------
 
+    logic [32:1]        counted;
     logic [5:0]         ones;
     logic signed [15:0] full_code;
+
+    // Latch 32 answers every reference in calibration. It reaches the adder
+    // tree only while the latches are armed, which holds whenever a result
+    // is loaded, so the tree stays quiet between conversions.
+    assign counted = {therm[32] && clr_n, therm[31:1]};
 
     always_comb begin
         ones = '0;
         for (int i = 1; i <= 32; i++)
-            ones = ones + {5'd0, therm[i]};
+            ones = ones + {5'd0, counted[i]};
     end
 
     // Full width keeps the ninth counter bit, so Nc = 257 is told from a wrap.

@@ -43,8 +43,10 @@ At power-up the control holds the loop node at a replica level for 32 cycles
 after rst_n rises. Once conv is registered no further slot starts, the last slot
 before the conversion is a probe whose decision is not pumped, and the first slot
 after it decides nothing, so that a conversion sees the line that the last
-reference saw. Only three flip-flops run on the free clock, and every other
-register is clock-gated with sg13g2_lgcp_1.
+reference saw. No flip-flop runs on the free clock: every register is
+clock-gated with sg13g2_lgcp_1, and only the latches of four clock gates see
+every edge. The coarse counter's two low bits take every counted edge and its
+upper bits only the carries.
 
 ## 2. Results
 
