@@ -18,7 +18,6 @@ from measure.waveform import read_raw
 ROOT = Path(__file__).resolve().parents[1]
 FIRST_EDGE = 2.5e-9
 RELEASE_EDGES = 34          # preset falls on the 34th rising edge after rst_n
-COLUMN_LINE = "xcol    clkcol stop preset_d "
 
 
 def environment():
@@ -56,13 +55,11 @@ def probe_cycle(release, period, slots):
 
 
 def column_control(held):
-    """Text of the column and its control, the filter's preset tied low if held."""
+    """Text of the column and its control, with the column's preset held low or driven by the control."""
     text = (ROOT / "benches" / "column_control.inc").read_text()
-    if not held:
-        return text
-    if text.count(COLUMN_LINE) != 1:
-        raise MeasureError("benches/column_control.inc no longer holds the column line that a held loop node rewires")
-    return text.replace(COLUMN_LINE, "xcol    clkcol stop preset_held ") + "vheld   preset_held 0 0\n"
+    if held:
+        return text + "vpreset preset_col 0 0                            $ loop node started at its lock voltage\n"
+    return text + "vpreset preset_col preset_d 0                     $ the control presets the loop node\n"
 
 
 def link_control(run, control):

@@ -3,10 +3,12 @@
 * ----------------------------------------------------------------------------
 * The including deck defines the model control (d_cosim with the path of the
 * compiled control), drives clkcol, stop, rst_n, conv and fire, and feeds the
-* column from vdd_col.
+* column from vdd_col. It also drives the column's preset input, preset_col:
+* from the control's preset_d through a 0 V source, or held low where the deck
+* starts the loop node at its lock voltage.
 
 * ---- Column ----------------------------------------------------------------
-xcol    clkcol stop preset_d cal_d arm_d clr_n_d clr_last_n_d up_d dn_d clk_ctl done
+xcol    clkcol stop preset_col cal_d arm_d clr_n_d clr_last_n_d up_d dn_d clk_ctl done
 +       q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 +       q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32
 +       vdd_col 0 radarcolumn

@@ -85,6 +85,7 @@ cw_stop stop 0 20f                                $ wire load, 0.2 fF/um x 100 u
 
 * ---- Column and control ---------------------------------------------------
 .include benches/column_control.inc
+vpreset preset_col preset_d 0                     $ the control presets the loop node
 .model  control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tdc_control.vvp"] delay=1p
 
 .tran 20p {stoptime} 0 200p

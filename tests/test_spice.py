@@ -57,16 +57,10 @@ def test_first_slot_after_the_preset_hold(release, slot):
     assert column.probe_cycle(release, 5e-9, 15) == slot + 28
 
 
-def test_held_loop_node_rewires_the_preset_only():
+def test_held_loop_node_ties_the_column_preset_low():
     held = column.column_control(held=True)
-    assert "xcol    clkcol stop preset_held " in held
-    assert "vheld   preset_held 0 0" in held
-    assert held.count("preset_d") == column.column_control(held=False).count("preset_d") - 1
-
-
-def test_held_loop_node_without_the_column_line_fails(tmp_path, monkeypatch):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "column_control.inc").write_text("xcol clkcol stop preset_d cal_d\n")
-    monkeypatch.setattr(column, "ROOT", tmp_path)
-    with pytest.raises(MeasureError, match="column line"):
-        column.column_control(held=True)
+    driven = column.column_control(held=False)
+    assert "vpreset preset_col 0 0" in held
+    assert "vpreset preset_col preset_d 0" in driven
+    assert held.count("\nvpreset") == driven.count("\nvpreset") == 1
+    assert "xcol    clkcol stop preset_col " in held
