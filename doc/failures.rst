@@ -300,3 +300,62 @@ at CI's limit. The power deck now runs at reltol 1e-3 instead of 2e-4, because i
 figure is the mean power of a 2 us window and not the timing of single edges.
 The power bench alone at tt at the new tolerance gave 428.53 uW against 425.86 uW
 in run G.
+
+19. Lock voltage spread by the stage's own shrink
+=================================================
+
+With the drawn line, the loop node locks between 0.17 and 0.45 V over the
+corners (the extracted line driven through the follower, one wide pulse a
+loop-node step, development runs of 2026-12-23). With the starving device fully
+on (vbias at the supply) the stage still shrinks the pulse by 71 ps at tt,
+44 ps at ff_cold, 110 ps at ss_cold and 124 ps at ss_hot. The output inverter
+has an NMOS nearly as wide as its PMOS, so its rise is slower than its fall,
+and that difference grows at slow process and high temperature. At ss_hot the
+starving device then has only about 30 ps a stage left to control, and the
+line's gain there falls to 5 ps/mV where tt has 38.
+
+A resized stage was drawn and extracted with a balanced output inverter (PMOS
+0.9 um, NMOS 0.3 um), which leaves about 20 ps a stage at tt with the starving
+device fully on. Loop-node lock voltages of the drawn variants at tt, ss_hot,
+ff_cold and ss_cold, from the same development runs:
+
+- starving device 0.9 by 2.5 um: below 0.15 V at every corner.
+- 0.6 by 3.5 um: 0.21, 0.28, 0.21 and 0.21 V.
+- 0.5 by 3.5 um: 0.28, 0.44, 0.27 and 0.33 V.
+- 0.5 by 3.5 um with a 0.6 um input switch: 0.30, 0.42, 0.30 and 0.31 V, and
+  0.29 and 0.32 V at tt with 1.08 and 1.32 V.
+
+The last variant, with the extracted line in every bench and the preset
+replica scaled to 50 units, was run in the frame at tt, ss_hot and ss_cold
+(run I, signoff sim, 2026-12-23). No corner locked: the loop node stood at
+0.07 V at ss_hot, 0.12 V at ss_cold and 0.27 V at tt after the preset, against
+0.30 to 0.42 V at lock, and tt converted 5.5 LSB off. Note 20 gives the cause.
+The start-up bench settled in 550.5 ns at ss_hot, over the 500 ns of its row.
+The variant was therefore not adopted, and the column keeps the stage and the
+schematic line of run G. The variant's sizes stay recorded here for the next
+attempt, which first needs the preset of note 20.
+
+20. Preset too slow for a loop node near 0.4 V
+==============================================
+
+In run I the replica preset could not charge the 1.9 pF loop node to near
+0.4 V within the 32-cycle hold. A block run of the bias, the filter and the
+follower with the frame's 100 ns ramp at ss_hot (development run of
+2026-12-23) shows three causes in turn:
+
+- bias_ref starts only about 80 ns after the ramp, because its start-up
+  pull-up carries tens of nA;
+- the replica's mirror gate pdrain, about 1 pF of gate area on four units of
+  current, then slews for 50 ns;
+- the replica's output resistance on the loop node is 58.5 kOhm at ss_hot in
+  an AC run (18 kOhm at the starving replica, 12 kOhm at the follower finger,
+  28 kOhm in the two preset switches, whose gates have little overdrive with
+  the node near 0.4 V), a time constant of about 110 ns.
+
+The loop node therefore stood at 0.07 V at the release at ss_hot. A first fix
+(start-up pull-up four times stronger, 16 units on pdrain, the replica doubled
+and wider switches) charged the node in time but overshot to 0.59 V at tt,
+because the bias and the mirrors rang while the replica drew its current; it
+was not adopted. The preset for the resized stage needs a driver of its own on
+the loop node during the hold, for example a follower or a small amplifier
+that settles the node within 100 ns and leaves it cleanly at the release.

@@ -30,7 +30,6 @@ set height       [expr {$n_row + [lindex $starve_size 0] / 2 + 0.82}]
 set pitch        1.45
 set pad_offset   0.725
 set pad_y        2.85
-set margin       1.5
 
 # The input sits as far from the unit's edge as the tap track lies from the
 # vss rail. The fold rises twice that distance, so the tap wire between the
@@ -45,6 +44,10 @@ set latch_x      [expr {$s3 + $pitch}]
 # The starving device reaches past the unit's left edge, into the space
 # that the unit before it leaves free.
 set width        [expr {$latch_x + 7 * $pitch + 0.905 - $s2 + $starve_reach + 0.4}]
+
+# The first dummy's starving device reaches into the margin, and its source
+# strap must land on the rails, which start at x = 0.
+set margin       [expr {max(1.5, [lindex $starve_size 1] / 2 + 0.19 - $s2 + 0.5)}]
 
 # The generator centres a cell on its outline, so a device with only its
 # top gate contact sits this far below the cell's origin.
