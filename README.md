@@ -50,45 +50,50 @@ upper bits only the carries.
 
 ## 2. Results
 
-Run G is this revision on the working tree that became the commit, one
-`signoff sim` a bench and corner on the machine of run F (8 cores, AMD EPYC),
-started at 21:45 UTC on 2026-12-22. Run F is `.ci/run` of commit fa322e4, whose
-shrink circuits this revision keeps. Every figure below comes from the
-schematic with estimated wire loads. The drawn line passes its own sign-off
-(section 5) but is not yet in the column's benches. The table gives each row of
-the specification with its limit.
+Run J is `.ci/run` of commit ff54bc2 on a clean clone with an empty HOME, on the
+machine of run G (8 cores, AMD EPYC, the project's slower machine), started at
+04:28 UTC on 2026-12-23. Every figure below comes from the schematic with
+estimated wire loads. The drawn line passes its own sign-off (section 5) but is
+not yet in the column's benches. The table gives each row of the specification
+with its limit.
 
 | Row | Limit | tt | ff_cold | ss_hot | ss_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
-| lsb_ps (frame) | 140.4 to 171.6 | 154.01 | 152.6 | no lock | no lock | G | pending |
-| lock_cycles (frame) | 400 | 156.6 | 80.5 | no lock | no lock | G | pending |
-| dither_ps (frame) | 50 | 39.26 | 93.62 | no lock | no lock | G | pending |
-| step_ps (frame) | 20 | 30.56 | 71.57 | 63.21 | 49.49 | G | pending |
-| interval_error_lsb (frame, tt) | 2 | 0.518 | | | | G | met |
-| interval_error_lsb (frame) | 2 | 0.518 | 0.445 | 6.535 | 4.004 | G | pending |
-| dnl_lsb (shrink, worst of 8) | 0.6 | 0.21 | 0.15 | 0.32 | 0.33 | F | met |
-| inl_lsb (shrink, worst of 8) | 1 | 0.43 | 0.59 | 0.48 | 0.52 | F | met |
-| settle_ns (startup) | 500 | 0 | 79.5 | 250.5 | 49.5 | G | met |
-| code_move_lsb (supply) | 1 | 0 | | | | G | met |
-| column_uw (power) | 500 | 425.86 | | | | G | met |
-| dnl stretch | 0.3 | 0.21 | 0.15 | 0.32 | 0.33 | F | printed, missed at ss_hot and ss_cold |
+| lsb_ps (frame) | 140.4 to 171.6 | 154.12 | 152.74 | no lock | no lock | J | pending |
+| lock_cycles (frame) | 400 | 188.6 | 62.5 | no lock | no lock | J | pending |
+| dither_ps (frame) | 50 | 35.47 | 156.45 | no lock | no lock | J | pending |
+| step_ps (frame) | 20 | 36.34 | 71.72 | 45.27 | 41.06 | J | pending |
+| interval_error_lsb (frame, tt) | 2 | 0.518 | | | | J | met |
+| interval_error_lsb (frame) | 2 | 0.518 | 0.727 | 6.535 | 4.433 | J | pending |
+| dnl_lsb (shrink, worst of 8) | 0.6 | 0.20 | 0.15 | 0.32 | 0.33 | J | met |
+| inl_lsb (shrink, worst of 8) | 1 | 0.43 | 0.59 | 0.48 | 0.52 | J | met |
+| settle_ns (startup) | 500 | 0 | 79.5 | 250.5 | 49.5 | J | met |
+| code_move_lsb (supply) | 1 | 1 | | | | J | met |
+| column_uw (power) | 500 | 374.45 | | | | J | met |
+| dnl stretch | 0.3 | 0.20 | 0.15 | 0.32 | 0.33 | J | printed, missed at ss_hot and ss_cold |
 
-The frame also prints the line at the preset release (5.39 ns at tt, 4.72 ns at
-ff_cold, 6.83 ns at ss_cold and beyond 10.6 ns at ss_hot) and the idle shift, the change from the
-last probe before a conversion to the first reference after it (12.7 ps at tt,
-49.6 ps at ff_cold, 30.8 ps at ss_hot and 12.7 ps at ss_cold against a budget
-of 15 ps). In run F
-the first references after an idle had differed by up to 100 ps. The power figure splits into 262.9 uW for the analog column and 163.0 uW for
+The frame also prints the line at the preset release (5.61 ns at tt, 4.94 ns at
+ff_cold, 6.94 ns at ss_cold and beyond 10.6 ns at ss_hot) and the idle shift,
+the change from the last probe before a conversion to the first reference after
+it (18.3 ps at tt, 81.2 ps at ff_cold, 42.8 ps at ss_hot and 50.9 ps at ss_cold
+against a budget of 15 ps). With the new charge pump an up correction moves the
+loop node by +0.2595 mV and a down correction by -0.2194 mV at tt (+0.3259 and
+-0.2993 mV at ff_cold), against +0.26 and -0.14 mV in run G. The power figure
+splits into 265.45 uW for the analog column and 109.00 uW for
 tdc_control from OpenSTA, with the activity that the gate-level control dumped
-in the same run (329.0 uW in run F). The supply
-bench gave code 3841 at 1.08, 1.2 and 1.32 V, with the stop 307, 255 and 221 ps
-after its clock edge and the line at 4.968, 4.963 and 4.948 ns. The start-up
-bench gives a vbias time constant of 0.63 ns at tt, 0.58 ns at ff_cold and
-0.72 ns at ss_hot and 0.47 ns at ss_cold, inside the 1 ns budget. The slow corners still do not lock,
-because the replica preset sits 54 to 57 mV below the lock voltage there. The
-reasons for each unmet row are in signoff/pending, and the design failures met
-on the way are in doc/failures.rst. The crossings of the ranges that the corners
-leave out are in doc/crossings.rst.
+in the same run (163.0 uW in run G), so the column stays under the plan's
+400 uW at typical. The supply bench gave codes 3841, 3841 and
+3840 at 1.08, 1.2 and 1.32 V, with the stop 307, 255 and 221 ps after its clock
+edge and the line at 4.972, 4.957 and 4.926 ns; the move of one code meets the
+row's limit of 1 LSB with no margin. The start-up bench gives a vbias time
+constant of 0.63 ns at tt, 0.59 ns at ff_cold, 0.72 ns at ss_hot and 0.47 ns at
+ss_cold, inside the 1 ns budget. The slow corners still do not lock, because
+the replica preset sits 54 to 57 mV below the lock voltage there. A resized
+stage and a faster preset were tried in this revision and not adopted
+(doc/failures.rst, notes 19 and 20). The reasons for each unmet row are in
+signoff/pending, and the design failures met on the way are in
+doc/failures.rst. The crossings of the ranges that the corners leave out are in
+doc/crossings.rst.
 
 ## 3. Sign-off
 
@@ -113,21 +118,26 @@ Any other bench runs the same way (`make shrink`, `make startup`, `make supply`,
 no row names). `make crossings` runs the block benches at the crossings of the
 ranges (doc/crossings.rst), outside CI.
 
-The table gives the processor time of one run of each bench in run G, on this
-project's slower machine (8 cores, AMD EPYC), where the first column's frame
-had taken 114 to 148 minutes a corner. The runs shared the 8 cores with up to
-eleven other ngspice runs. signoff runs the corners and samples side by side, so
-the frame of about 50 minutes sets the length of the whole run.
+The table gives the length of one run of each bench in run J, the clean-clone
+CI run of this revision, on this project's slower machine (8 cores, AMD EPYC),
+where the first column's frame had taken 114 to 148 minutes a corner. The
+minutes are wall time from the files that signoff wrote; the runs shared the 8
+cores with up to two development runs, and `ps` showed each ngspice run at
+about 85% of a core, so the CPU minutes are about 0.85 times these. signoff
+runs the corners and samples side by side, and the whole of .ci/run took
+108 minutes (6479 s), over the plan's 75 minutes. Part of that is the load of
+the development runs: run G's frame at ff_cold took 62 CPU minutes, and the
+previous submission's CI run took 83 minutes.
 
-| Bench | Runs in CI | CPU minutes a run, run G |
+| Bench | Runs in CI | Wall minutes a run, run J |
 |---|---|---|
-| frame (350 cycles) | 4 corners | 51.5 at tt, 40.6 at ss_hot, 48.3 at ss_cold, 62.0 at ff_cold |
-| shrink | 4 corners, 8 samples | 52.5 at tt for all 8 samples, 9.7 minutes wall |
-| startup | 4 corners | 3.6 at tt (run of 21:40) |
-| supply | tt, three supplies side by side | 80.7 for the three |
-| power | tt | 72.4 at reltol 2e-4, 39.2 at the 1e-3 that the deck now uses (doc/failures.rst, note 18) |
-| shrink_line (DRC, LVS, extraction, one row) | 4 corners | 5.4 in all |
-| planted faults | startup at 4 corners, layout by LVS | startup 2.7 wall in run F, layout within the shrink_line line |
+| frame (350 cycles) | 4 corners | 63.7 at tt, 50.3 at ss_hot, 58.4 at ss_cold, 74.4 at ff_cold |
+| shrink | 4 corners, 8 samples | 6 to 9 a sample, the 32 samples in 57 on four cores |
+| startup | 4 corners | 5 to 6 |
+| supply | tt, three supplies side by side | 29.9 for the three |
+| power | tt | 46.8, the lock bisection included, at reltol 1e-3 (doc/failures.rst, note 18) |
+| shrink_line (DRC, LVS, extraction, one row) | 4 corners | under 6 in all |
+| planted faults | startup at 4 corners, layout by LVS | 4.1 for the four start-up runs |
 
 ## 4. Repository
 
