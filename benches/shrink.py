@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 """All runs share one ngspice session, so they see one mismatch draw."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -13,27 +14,63 @@ from benches.spice import run_bench, run_deck, values  # noqa: E402
 from measure.linearity import MeasureError, dnl_inl, fine_code_widths, worst  # noqa: E402
 
 STAGES = 32
-BISECT_LOW = 0.40                  # V, pulse vanishes early
-BISECT_HIGH = 0.80                 # V, pulse survives the line
-BISECT_STEPS = 10                  # 0.4 mV, under 10 ps of line length
+LOCK_LOW = 0.40                    # V, pulse vanishes early; the search runs from here to vdd
+LOCK_STEP = 0.4 / 1024             # V, 0.39 mV, about 17 ps of line length at tt
 EDGE = 0.8e-9                      # first rising clock edge, after the clear
 SETTLE = 3.5e-9                    # after E1, latch 32 resolved
 SETTLE_SLOW = 6.0e-9               # the same at slow process
 WIDE = 0.5e-9                      # added clock period of the wide run
 THERM_CODES = (6.5, 22.5)          # stop times of the polarity check, in LSB
 
+# ---- Lock search ------------------------------------------------------------
+COARSE_RUNS = 6                    # at most, before the lattice runs
+COARSE_RELTOL = 5e-4               # coarse runs only; the lattice runs keep the deck's 1e-4
+COARSE_TMAX = 100e-12              # s, largest step of a coarse run
+NEAR = 0.08                        # V, coarse bracket that ends the coarse runs
+CLOSE = 1.3                        # inverse shrink over its lock value, below which a secant is used
+LATTICE_RUNS = 24                  # at most
+PEAK = 0.98                        # V, peak at tap 32 of the runt that just sets latch 32, tt and ss_hot
+PEAK_SLOPE = 400.0                 # ps of width a volt of that peak, 250 at tt and 400 at ss_hot
+FULL = 300.0                       # ps, a tap pulse at least this wide has both edges apart
+GAIN = 10.0                        # ps of width a lattice step, until the runs give it
+WIDTH_TAPS = range(0, STAGES + 1, 4)
 
-def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=None, high=None, lock_only=False):
+
+def width_lines(vdd, next_edge):
+    """Nutmeg that sets width, the pulse width projected to tap 32, from the run's tap areas.
+
+    The deepest tap whose pulse is still whole gives the width, less the shrink of
+    its last four stages for each stage left. valid stays 0 when the pulse dies
+    before tap 4. The input is summed up to the next reference's clock edge, which
+    a long run at a fast corner reaches.
+    """
+    lines = []
+    for tap in WIDTH_TAPS:
+        node = f"v(pulse) * (time lt {next_edge:.4g})" if tap == 0 else f"v(xl.tap{tap})"
+        lines += [f"  let tapint{tap} = integ({node})",
+                  f"  let tapn{tap} = length(tapint{tap})",
+                  f"  let area{tap} = tapint{tap}[tapn{tap} - 1] * {1e12 / vdd:.9g}"]
+    lines += ["  let width = 0", "  let valid = 0"]
+    for tap in WIDTH_TAPS[1:]:
+        rest = STAGES - tap
+        projected = f"area{tap} - {rest} * (area{tap - 4} - area{tap}) / 4" if rest else f"area{tap}"
+        lines += [f"  if area{tap} >= {FULL}", f"    let width = {projected}", "    let valid = 1", "  end"]
+    lines += ["  let total = area0 - width", "  let peak = vecmax(v(xl.tap32))"]
+    return lines
+
+
+def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=LOCK_LOW, high=None, step=LOCK_STEP,
+         lock_only=False):
     half = vdd / 2
+    high = vdd if high is None else high
+    cells = math.ceil((high - low) / step - 1e-6)
     taps = ["pulse"] + [f"xl.tap{j}" for j in range(1, STAGES + 1)]
     outputs = " ".join(f"q{j}" for j in range(1, STAGES + 1))
-    bisect_stop = EDGE + period + settle
+    probe_stop = EDGE + period + settle
     wide_period = period + WIDE
     wide_stop = EDGE + wide_period + settle
     therm_stop = EDGE + period + settle
 
-    low = BISECT_LOW if low is None else low
-    high = BISECT_HIGH if high is None else high
     if drive == "vbias":
         knob = [
             "* The real follower has about 1 ns of time constant on 0.3 pF.",
@@ -85,44 +122,198 @@ def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=None, hi
         "",
         ".control",
         "",
-        "* ---- Lock point by bisection ------------------------------------------------",
-        "save v(q32)",
+        "* ---- Lock point ------------------------------------------------------------",
+        "* Coarse runs at a loose tolerance find the pulse width at tap 32 near the",
+        "* lock point. The lock is then decided on a lattice of the given step from",
+        "* the low end, with the runs of the bench's own tolerance, until two",
+        "* neighbouring points disagree. Both must have been run.",
+        "save v(q32) " + " ".join(f"v({'pulse' if tap == 0 else f'xl.tap{tap}'})" for tap in WIDTH_TAPS),
         "* Every vector that outlives one run is made here, before the first run,",
         "* so that it lives in the const plot and later runs see its updates.",
-        "let middle = 0",
-        "let vlock = 0",
-        "let last_state = -1",
-        "let delta = 0",
-        "let tf0 = 0",
-        "let tf1 = 0",
-        "let tstop0 = 0",
-        "let tstop1 = 0",
-        f"let low = {low}",
-        f"let high = {high}",
-        "let step = 0",
-        f"while step < {BISECT_STEPS}",
-        "  let middle = (low + high) / 2",
-        "  alterparam vb = $&middle",
+    ]
+    lasting = ["vprobe", "last_state", "width", "valid", "total", "peak", "target", "coarse", "searching",
+               "below_v", "below_u", "below_c", "below_ok", "have_below", "above_v", "above_u", "above_c",
+               "have_above", "second_v", "second_u", "have_second", "gain", "point", "lo_k", "hi_k",
+               "stride", "side", "last_side", "last_point", "last_width", "last_valid",
+               "probed", "gap", "theta", "guessed", "least", "told_point", "told_peak", "have_told", "lattice",
+               "found", "vlock", "delta", "tf0", "tf1", "tstop0", "tstop1"]
+    lines += [f"let {name} = 0" for name in lasting]
+    lines += [
+        "",
+        "* coarse runs",
+        f"let vprobe = {(low + high) / 2:.6g}",
+        "let searching = 1",
+        f"while coarse < {COARSE_RUNS} & searching > 0",
+        "  alterparam vb = $&vprobe",
         "  reset",
-        f"  tran 20p {bisect_stop:.4g}",
-        "  let last_state = -1",
-        f"  meas tran last_state find v(q32) at={bisect_stop - 0.1e-9:.4g}",
-        "  echo bisect_vb = $&middle",
-        "  echo bisect_q32 = $&last_state",
-        f"  if last_state > {half}",
-        "    let high = middle",
+        f"  option reltol={COARSE_RELTOL:g}",
+        f"  tran 20p {probe_stop:.4g} 0 {COARSE_TMAX:.4g}",
+        *width_lines(vdd, EDGE + 2 * period),
+        "  echo coarse_vb = $&vprobe",
+        "  echo coarse_width_ps = $&width",
+        "  let coarse = coarse + 1",
+        "",
+        "  * At lock the line's shrink is close to one clock period, and its inverse",
+        "  * is close to linear in the bias.",
+        f"  let target = {1 / (period * 1e12):.6g}",
+        "  if valid > 0 & total > 0 & 1 / total >= target",
+        "    if have_above = 0 | vprobe < above_v",
+        "      let second_v = above_v",
+        "      let second_u = above_u",
+        "      let have_second = have_above",
+        "      let above_v = vprobe",
+        "      let above_u = 1 / total",
+        "      let above_c = width",
+        "      let have_above = 1",
+        "    end",
         "  else",
-        "    let low = middle",
+        "    if have_below = 0 | vprobe > below_v",
+        "      let below_v = vprobe",
+        "      let below_u = 0",
+        "      if valid > 0",
+        "        let below_u = 1 / total",
+        "      end",
+        "      let below_c = width",
+        "      let below_ok = valid",
+        "      let have_below = 1",
+        "    end",
         "  end",
-        "  let step = step + 1",
+        "",
+        "  * next bias",
+        "  if have_below > 0 & have_above > 0",
+        "    let vprobe = (below_v + above_v) / 2",
+        "    if below_ok > 0",
+        "      let vprobe = below_v + (target - below_u) * (above_v - below_v) / (above_u - below_u)",
+        f"      if above_v - below_v < {NEAR}",
+        "        let searching = 0",
+        "      end",
+        "    end",
+        "  else",
+        "    if have_above > 0",
+        "      * Far from the lock the inverse flattens out, so a secant through two",
+        "      * runs there overshoots, and the low end is taken as its zero.",
+        f"      let vprobe = {low} + (above_v - {low}) * target / above_u",
+        f"      if have_second > 0 & above_u < {CLOSE} * target",
+        "        let vprobe = above_v + (target - above_u) * (second_v - above_v) / (second_u - above_u)",
+        "      end",
+        f"      if vprobe < {low} | vprobe >= above_v",
+        f"        let vprobe = ({low} + above_v) / 2",
+        "      end",
+        "    else",
+        f"      let vprobe = (below_v + {high}) / 2",
+        "    end",
+        "  end",
         "end",
-        "let vlock = (low + high) / 2",
+        "",
+        "* first lattice point and the width gained a step",
+        f"let gain = {GAIN}",
+        "if have_below > 0 & have_above > 0 & below_ok > 0",
+        f"  let gain = (above_c - below_c) * {step:.9g} / (above_v - below_v)",
+        "end",
+        f"let point = floor((vprobe - {low}) / {step:.9g} + 0.5)",
+        "if point < 0",
+        "  let point = 0",
+        "end",
+        f"if point > {cells}",
+        f"  let point = {cells}",
+        "end",
+        "",
+        "* lattice runs",
+        "let lo_k = -1",
+        f"let hi_k = {cells + 1}",
+        "let stride = 1",
+        f"while hi_k - lo_k > 1 & lattice < {LATTICE_RUNS}",
+        f"  let vprobe = {low} + point * {step:.9g}",
+        "  alterparam vb = $&vprobe",
+        "  reset",
+        f"  tran 20p {probe_stop:.4g}",
+        "  let last_state = -1",
+        f"  meas tran last_state find v(q32) at={probe_stop - 0.1e-9:.4g}",
+        *width_lines(vdd, EDGE + 2 * period),
+        "  echo lattice_vb = $&vprobe",
+        "  echo lattice_q32 = $&last_state",
+        "  echo lattice_width_ps = $&width",
+        "  echo lattice_peak_v = $&peak",
+        "  let lattice = lattice + 1",
+        "  let probed = point",
+        "  let gap = hi_k - lo_k",
+        "  let side = -1",
+        f"  if last_state > {half}",
+        "    let side = 1",
+        "  end",
+        "  if side > 0",
+        "    let hi_k = point",
+        "  else",
+        "    let lo_k = point",
+        "  end",
+        "  if valid > 0 & last_valid > 0 & probed <> last_point",
+        "    let gain = (width - last_width) / (probed - last_point)",
+        "  end",
+        "",
+        "  * Near the lock the runt's peak tells the distance better than its width.",
+        "  let theta = (probed + hi_k) / 2",
+        "  let guessed = 1",
+        "  if valid > 0",
+        f"    let theta = probed + (total - {period * 1e12:.6g}) / gain",
+        "  end",
+        f"  if peak > {half} & peak < {vdd - 0.05:.4g}",
+        f"    let theta = probed + ({PEAK} - peak) * {PEAK_SLOPE} / gain",
+        "    if have_told > 0 & probed <> told_point & peak <> told_peak",
+        f"      let theta = probed + ({PEAK} - peak) * (probed - told_point) / (peak - told_peak)",
+        "    end",
+        "    let guessed = 0",
+        "    let told_point = probed",
+        "    let told_peak = peak",
+        "    let have_told = 1",
+        "  end",
+        "  let point = floor(theta + 0.5)",
+        "",
+        "  * Grow the step while runs without a telling peak fall on one side, and",
+        "  * bisect when a run did not halve the interval, so the count stays bounded.",
+        f"  if lo_k >= 0 & hi_k <= {cells}",
+        "    if hi_k - lo_k > gap / 2",
+        "      let point = floor((lo_k + hi_k) / 2)",
+        "    end",
+        "  else",
+        "    if side = last_side & guessed > 0",
+        "      let stride = stride * 2",
+        "    end",
+        "    let least = floor(stride / 2) * guessed",
+        "    if side > 0 & point > probed - least",
+        "      let point = probed - least",
+        "    end",
+        "    if side < 0 & point < probed + least",
+        "      let point = probed + least",
+        "    end",
+        "  end",
+        "  let last_side = side",
+        "  let last_point = probed",
+        "  let last_width = width",
+        "  let last_valid = valid",
+        "  if point < lo_k + 1",
+        "    let point = lo_k + 1",
+        "  end",
+        "  if point > hi_k - 1",
+        "    let point = hi_k - 1",
+        "  end",
+        f"  if point < 0 | point > {cells}",
+        f"    let lattice = {LATTICE_RUNS}",
+        "  end",
+        "end",
+        f"if hi_k - lo_k = 1 & lo_k >= 0 & hi_k <= {cells}",
+        "  let found = 1",
+        f"  let vlock = {low} + (lo_k + 0.5) * {step:.9g}",
+        "end",
+        "echo lock_found = $&found",
         "echo vlock = $&vlock",
         "",
     ]
     if lock_only:
         return "\n".join(lines + [".endc", ".end", ""])
     lines += [
+        "* The remaining runs need a lock point.",
+        "if found > 0",
+        "",
         "* ---- Widths at the lock point ------------------------------------------------",
         "* At lock the pulse is a runt near tap 32, so every width comes from a",
         "* reference pulse made wider by a longer clock period. The shrink of a",
@@ -165,18 +356,30 @@ def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=None, hi
             lines.append(f"let k{j} = -1")
             lines.append(f"meas tran k{j} find v(q{j}) at={therm_stop - 0.1e-9:.4g}")
             lines.append(f"echo therm{index}_q{j} = $&k{j}")
-    lines += [".endc", ".end", ""]
+    lines += ["", "end", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def lock_point(found, vdd, low=BISECT_LOW, high=BISECT_HIGH):
-    """Lock voltage of a bisection log, once every step read a latch and the ends differ."""
-    states = found.get("bisect_q32", [])
-    if len(states) != BISECT_STEPS or min(states) < -0.5:
-        raise MeasureError("a bisection step has no latch reading")
-    if all(state > vdd / 2 for state in states) or all(state <= vdd / 2 for state in states):
+def lock_point(found, vdd, low=LOCK_LOW, high=None, step=LOCK_STEP):
+    """Lock voltage of a search log, once two neighbouring lattice points were run and disagree."""
+    high = vdd if high is None else high
+    points = found.get("lattice_vb", [])
+    states = found.get("lattice_q32", [])
+    if not points or len(states) != len(points) or min(states) < -0.5:
+        raise MeasureError("a lattice run has no latch reading")
+    vanished = [point for point, state in zip(points, states) if state <= vdd / 2]
+    survived = [point for point, state in zip(points, states) if state > vdd / 2]
+    if not vanished or not survived:
         raise MeasureError(f"lock point not bracketed in {low} to {high} V")
-    return found["vlock"][0]
+    if max(vanished) > min(survived):
+        raise MeasureError("latch 32 does not follow the bias monotonically")
+    if min(survived) - max(vanished) > 1.01 * step:
+        raise MeasureError(f"lock search stopped after {len(points)} lattice runs, short of its step")
+    vlock = found["vlock"][0]
+    # The deck prints six digits, so the ends of its cell agree to a few microvolts.
+    if abs(vlock - (max(vanished) + min(survived)) / 2) > 5e-6:
+        raise MeasureError("the deck's lock point is not the middle of its last cell")
+    return vlock
 
 
 def main():

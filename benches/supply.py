@@ -20,22 +20,22 @@ INTERVAL = 600e-9
 RELEASE = 1e-9              # rst_n
 SETTLE_SLOTS = 15           # from the lock voltage, the probe included
 RESULT_CYCLES = 8           # stop, done, two cycles to valid, margin
-VLOOP_LOW = 0.0
-VLOOP_HIGH = 0.6
+VLOOP_LOW = 0.0             # V, the search runs from here to the supply
+VLOOP_STEP = 0.6 / 1024     # V, 0.59 mV
 TAP = 24
 VECTORS = ["v(clkcol)", "v(stop)", "v(valid)", "v(ovf)", "v(err)", "v(xcol.pulse)",
            f"v(xcol.xline.tap{TAP})"] + [f"v(code{bit})" for bit in range(13)]
 
 
 def lock_voltage(run, supply, name):
-    """Loop-node voltage at which the reference just vanishes, by bisection."""
-    text = shrink.deck(run["header"], run["netlist"], column.ROOT, supply, run["period"],
-                       shrink.SETTLE_SLOW, drive="vloop", low=VLOOP_LOW, high=VLOOP_HIGH, lock_only=True)
+    """Loop-node voltage at which the reference just vanishes, searched up to the supply."""
+    text = shrink.deck(run["header"], run["netlist"], column.ROOT, supply, run["period"], shrink.SETTLE_SLOW,
+                       drive="vloop", low=VLOOP_LOW, high=supply, step=VLOOP_STEP, lock_only=True)
     text = text.replace("vdd   vdd   0 {vdd}", f".param vdd={supply}\nvdd   vdd   0 {{vdd}}")
     try:
-        return shrink.lock_point(values(run_deck(run["folder"], name, text)), supply, VLOOP_LOW, VLOOP_HIGH)
+        return shrink.lock_point(values(run_deck(run["folder"], name, text)), supply, VLOOP_LOW, supply, VLOOP_STEP)
     except MeasureError as failure:
-        raise MeasureError(f"lock bisection at {supply} V: {failure}") from None
+        raise MeasureError(f"lock search at {supply} V: {failure}") from None
 
 
 def convert(run, supply, name):
