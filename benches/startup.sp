@@ -162,13 +162,15 @@ xlc32 cr31 cr32 vbiasc vdd_c 0 shrink_stage
 .control
 save v(vbiasa) v(vbiasb) v(vbiasc) v(vloopb) v(vloopc) v(xfilb.vpre) v(vdd_b) v(vdd_c)
 + v(cl0) v(cl16)
-+ i(vrib) i(vfib) i(vbub) i(vric) i(vfic) i(vbuc) i(vpuc)
++ i(vria) i(vrib) i(vfib) i(vbub) i(vric) i(vfic) i(vbuc) i(vpuc)
 tran 1n 24u
 
 * settling after each ramp
 let tol = 0.01
 meas tran vfin_a avg v(vbiasa) from=23u to=24u
 meas tran vfin_b avg v(vbiasb) from=23u to=24u
+meas tran ifin_a avg i(vria) from=23u to=24u
+meas tran ifin_b avg i(vrib) from=23u to=24u
 let out_a = (abs(v(vbiasa) - vfin_a) gt tol*vfin_a) * time
 let out_b = (abs(v(vbiasb) - vfin_b) gt tol*vfin_b) * time
 let settle_a = (vecmax(out_a) - 1u) * 1e9
@@ -180,14 +182,16 @@ if settle_b lt 0
   let settle_b = 0
 end
 
-* A vbias below 0.5 V never reaches the starving range, so such a ramp has
-* not settled at all and counts as the whole window after it.
-if vfin_a lt 0.5
-  echo "fast ramp: vbias stuck at $&vfin_a V, reference not started"
+* A reference left in its zero-current state draws only its start-up
+* pull-up's tens of nA against about 2 uA when running, and vbias then settles
+* without a bias behind it. Such a ramp has not settled at all and counts as
+* the whole window after it.
+if abs(ifin_a) lt 0.2u
+  echo "fast ramp: reference stuck at $&ifin_a A"
   let settle_a = (24u - 1u) * 1e9
 end
-if vfin_b lt 0.5
-  echo "slow ramp: vbias stuck at $&vfin_b V, reference not started"
+if abs(ifin_b) lt 0.2u
+  echo "slow ramp: reference stuck at $&ifin_b A"
   let settle_b = (24u - 20u) * 1e9
 end
 let settle = settle_a

@@ -85,15 +85,15 @@ The start-up bench gave the following figures.
    :header-rows: 1
 
    * - Crossing
-     - settle_ns printed
+     - settle_ns
      - vbias at preset (V)
      - vbias time constant (ns)
    * - ff_hot_low
-     - 23000
+     - 216.5
      - 0.450
      - 1.05
    * - ff_wcs
-     - 23000
+     - 132.5
      - 0.458
      - 0.90
    * - ss_bcs
@@ -101,10 +101,11 @@ The start-up bench gave the following figures.
      - 0.627
      - 0.47
 
-At ss_bcs the bias settles within the row. At both fast crossings the bench
-prints the whole window, 23 us, because its check for a bias that never started
-treats any vbias below 0.5 V as stuck. Fast devices lock the line at a vbias of
-0.45 to 0.49 V (table above), so the check is wrong there, and the settling time
-itself was not read from these runs. The check is to be based on the corner's
-own lock voltage. Until then the fast crossings count as misses of the start-up
-row and are listed in signoff/pending (crossings).
+The bias settles within the row at every crossing. The fast crossings were
+first read as 23 us, because the bench's check for a reference that never
+started took any vbias below 0.5 V as stuck, while fast devices lock the line
+at a vbias of 0.45 to 0.49 V. The check now reads the reference's own supply
+current, which is about 2 uA when it runs and tens of nanoamperes when it is
+stuck, and the figures above for ff_hot_low and ff_wcs come from runs of
+``signoff sim`` with that check. The vbias time constant at ff_hot_low is
+1.05 ns, 5% over its 1 ns budget, and stays on the list of open budgets.

@@ -359,3 +359,16 @@ because the bias and the mirrors rang while the replica drew its current; it
 was not adopted. The preset for the resized stage needs a driver of its own on
 the loop node during the hold, for example a follower or a small amplifier
 that settles the node within 100 ns and leaves it cleanly at the release.
+
+21. Start-up check wrong for fast devices
+=========================================
+
+At the crossings ff_hot_low and ff_wcs the start-up bench printed 23 us, the
+whole window after the ramp, because its check for a reference that never
+started took any vbias below 0.5 V as stuck. Fast devices lock the line at a
+vbias of 0.45 to 0.49 V, so a running bias was read as a dead one. A first fix
+read nbias instead and failed the same way at ff_hot_low, where a running
+reference holds nbias at 0.165 V. The check now reads the reference's supply
+current at the end of the window, which is about 2 uA when the reference runs
+and tens of nanoamperes from its start-up pull-up when it is stuck. The
+crossings then settled in 216.5 ns at ff_hot_low and 132.5 ns at ff_wcs.
