@@ -372,3 +372,23 @@ reference holds nbias at 0.165 V. The check now reads the reference's supply
 current at the end of the window, which is about 2 uA when the reference runs
 and tens of nanoamperes from its start-up pull-up when it is stuck. The
 crossings then settled in 216.5 ns at ff_hot_low and 132.5 ns at ff_wcs.
+
+22. Dither and step at ff_cold from the integration error
+=========================================================
+
+One 40-slot window after lock at ff_cold, from frame runs cut at 800 ns
+(development runs of 2026-12-23, nominal devices), gave a dither of 156.45 ps at
+the frame's reltol of 2e-4, 45.90 ps at 1e-4 and 49.52 ps at 5e-5, with steps of
+69.30, 40.81 and 22.79 ps. Block runs of the column at ff_cold with the
+control's lines driven by sources show that the maximum time step sets the
+error, not reltol. With the frame's 200 ps maximum step the starved edge's delay
+to tap 16 came out about 100 ps short and hopped by about 25 ps with the step
+history that each correction and idle leaves, so references of one loop-node
+voltage differed by up to 50 ps. With a 5 ps maximum step one up and one down
+correction moved the line by -16.7 and +15.2 ps at ff_cold, as the loop-node
+step and the line's gain of about 50 ps/mV predict, and the idle shift fell to
+0.6 ps at ff_cold (3.9 ps at tt, a smaller deck). The frame still runs with a
+200 ps maximum step, because a 20 ps step doubled the run time of the block deck
+and would take the frame at ff_cold beyond CI's limit. Its dither, step and
+idle-shift figures at ff_cold therefore carry this error, and a cheaper setting
+that bounds it is still to be found.
