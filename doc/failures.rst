@@ -380,9 +380,12 @@ One 40-slot window after lock at ff_cold, from frame runs cut at 800 ns
 (development runs of 2026-12-23, nominal devices), gave a dither of 156.45 ps at
 the frame's reltol of 2e-4, 45.90 ps at 1e-4 and 49.52 ps at 5e-5, with steps of
 69.30, 40.81 and 22.79 ps. Block runs of the column at ff_cold with the
-control's lines driven by sources show that the maximum time step sets the
-error, not reltol. With the frame's 200 ps maximum step the starved edge's delay
-to tap 16 came out about 100 ps short and hopped by about 25 ps with the step
+control's lines driven by sources show where the error comes from. In a block
+deck at ff_cold, references of one loop-node voltage differed by 13.6 ps rms
+(50.8 ps at most) at the frame's settings, by 15.5 ps rms at reltol 1e-4 with a
+100 ps maximum step, by about 1.5 ps rms at reltol 1e-5 with the same step,
+and by 0.5 ps rms at reltol 2e-4 with a 20 ps maximum step. With the frame's
+200 ps maximum step the starved edge's delay to tap 16 came out about 100 ps short and hopped by about 25 ps with the step
 history that each correction and idle leaves, so references of one loop-node
 voltage differed by up to 50 ps. With a 5 ps maximum step one up and one down
 correction moved the line by -16.7 and +15.2 ps at ff_cold, as the loop-node
