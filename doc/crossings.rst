@@ -79,7 +79,9 @@ The line converts at every crossing, with DNL and INL well inside the
 specification's limits. delta misses its 23 ps budget at ff_hot_low and ff_wcs,
 as it does at some corners, and stays on the list of open budgets.
 
-The start-up bench gave the following figures.
+The start-up bench gave the following figures, with its earlier largest time
+step of 1 ns; the crossings were not rerun with the 5 ns step that the bench
+now takes, which moved the settle times at the four corners by 2 ns at most.
 
 .. list-table::
    :header-rows: 1
