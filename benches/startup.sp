@@ -177,8 +177,9 @@ save v(vbiasa) v(vbiasb) v(vbiasc) v(vloopb) v(vloopc) v(xfilb.vpre) v(vdd_b) v(
 + v(cl0) v(cl16)
 + i(vria) i(vrib) i(vfib) i(vbub) i(vric) i(vfic) i(vbuc) i(vpuc)
 * A 5 ns largest step, where nothing moves, took 234 s against 466 s at 1 ns
-* at tt, with the same figures to three digits; the settle times are read to
-* the time points, which lie closer while the bias still moves.
+* at tt, with the same figures to three digits there, and settle times 2 ns
+* apart at ss_hot, ff_cold and ss_cold. The settle times are read to the time
+* points, which lie closer while the bias still moves.
 tran 1n 24u 0 5n
 
 * settling after each ramp
