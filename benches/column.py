@@ -137,12 +137,14 @@ def deck(run, supply, release, conversions, stop, vectors, vloop=None, ramp=100e
     for index, photon in enumerate(photons, start=1):
         lines.append(f"xpixel{index} stop{index} vdd 0 spad_pixel t_photon={photon:.6e}")
         pixels.append(f"stop{index}")
-    if len(pixels) == 1:
+    if not pixels:
+        lines.append("xstopbuf stop 0 vdd 0 sg13g2_buf_1                  $ no photon, stop held low")
+    elif len(pixels) == 1:
         lines.append("xstopbuf stop stop1 vdd 0 sg13g2_buf_1")
     elif len(pixels) == 2:
         lines.append("xstopor stop stop1 stop2 vdd 0 sg13g2_or2_1")
     else:
-        raise MeasureError("one or two conversions a deck")
+        raise MeasureError("at most two conversions a deck")
     lines += [
         "cw_stop stop 0 20f",
         "",
