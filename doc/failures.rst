@@ -395,3 +395,20 @@ step and the line's gain of about 50 ps/mV predict, and the idle shift fell to
 and would take the frame at ff_cold beyond CI's limit. Its dither, step and
 idle-shift figures at ff_cold therefore carry this error, and a cheaper setting
 that bounds it is still to be found.
+
+23. Power window stopped by the time step
+=========================================
+
+The power bench ran its 2 us window as one run at reltol 1e-3 after note 18,
+and took 46.8 minutes in run J, the last bench of CI to end. Split into a
+conversion window (the first microsecond, with the conversion) and a
+calibration window run side by side, the calibration window stopped at 640.5 ns
+with 'timestep too small', 318 ns into the window (tt, development run of
+2026-12-23). The node that stopped the step was not traced. The calibration window now runs 500 ns at the frame's 2e-4, and
+the conversion window keeps 1e-3, because its mean power does not rest on the
+timing of single edges. In lock the calibration is stationary, so the frame's
+mean power is the mean of the two windows' mean powers. The bench alone at tt
+(development run of 2026-12-23, beside a CI run) gave 359.29 uW, with 220.41
+and 127 uW for the analog column and the control in the conversion window and
+289.67 and 81.5 uW in the calibration window. Its windows took 14.4 and about
+20 CPU minutes, after about 2 minutes of lock search.

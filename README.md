@@ -50,48 +50,55 @@ upper bits only the carries.
 
 ## 2. Results
 
-Run J is `.ci/run` of commit ff54bc2 on a clean clone with an empty HOME, on the
-machine of run G (8 cores, AMD EPYC, the project's slower machine), started at
-04:28 UTC on 2026-12-23. Every figure below comes from the schematic with
-estimated wire loads. The drawn line passes its own sign-off (section 5) but is
-not yet in the column's benches. The table gives each row of the specification
-with its limit.
+Run O is `.ci/run` of commit 5c69a51 on a clean clone with an empty HOME, on an
+8-core machine that gives its processor as AMD EPYC, started at 22:37 UTC on
+2026-12-23. Every figure below comes from the schematic with estimated wire
+loads. The drawn line passes its own sign-off (section 5) but is not yet in the
+column's benches. The table gives each row of the specification with its limit.
 
 | Row | Limit | tt | ff_cold | ss_hot | ss_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
-| lsb_ps (frame) | 140.4 to 171.6 | 154.12 | 152.74 | no lock | no lock | J | pending |
-| lock_cycles (frame) | 400 | 188.6 | 62.5 | no lock | no lock | J | pending |
-| dither_ps (frame) | 50 | 35.47 | 156.45 | no lock | no lock | J | pending |
-| step_ps (frame) | 20 | 36.34 | 71.72 | 45.27 | 41.06 | J | pending |
-| interval_error_lsb (frame, tt) | 2 | 0.518 | | | | J | met |
-| interval_error_lsb (frame) | 2 | 0.518 | 0.727 | 6.535 | 4.433 | J | pending |
-| dnl_lsb (shrink, worst of 8) | 0.6 | 0.20 | 0.15 | 0.32 | 0.33 | J | met |
-| inl_lsb (shrink, worst of 8) | 1 | 0.43 | 0.59 | 0.48 | 0.52 | J | met |
-| settle_ns (startup) | 500 | 0 | 79.5 | 250.5 | 49.5 | J | met |
-| code_move_lsb (supply) | 1 | 1 | | | | J | met |
-| column_uw (power) | 500 | 374.45 | | | | J | met |
-| dnl stretch | 0.3 | 0.20 | 0.15 | 0.32 | 0.33 | J | printed, missed at ss_hot and ss_cold |
+| lsb_ps (frame) | 140.4 to 171.6 | 154.12 | 152.74 | no lock | no lock | O | pending |
+| lock_cycles (frame) | 400 | 188.6 | 62.5 | no lock | no lock | O | pending |
+| dither_ps (frame) | 50 | 35.47 | 156.45 | no lock | no lock | O | pending |
+| step_ps (frame) | 20 | 36.34 | 71.72 | 45.27 | 41.06 | O | pending |
+| interval_error_lsb (frame, tt) | 2 | 0.518 | | | | O | met |
+| interval_error_lsb (frame) | 2 | 0.518 | 0.727 | 6.535 | 4.433 | O | pending |
+| dnl_lsb (shrink, worst of 8) | 0.6 | 0.20 | 0.15 | 0.32 | 0.33 | O | met |
+| inl_lsb (shrink, worst of 8) | 1 | 0.43 | 0.59 | 0.48 | 0.52 | O | met |
+| settle_ns (startup) | 500 | 0 | 77.5 | 252.5 | 47.5 | O | met |
+| code_move_lsb (supply) | 1 | 1 | | | | O | met |
+| column_uw (power) | 500 | 359.29 | | | | O | met |
+| dnl stretch | 0.3 | 0.20 | 0.15 | 0.32 | 0.33 | O | printed, missed at ss_hot and ss_cold |
 
 The frame also prints the line at the preset release (5.61 ns at tt, 4.94 ns at
 ff_cold, 6.94 ns at ss_cold and beyond 10.6 ns at ss_hot) and the idle shift,
 the change from the last probe before a conversion to the first reference after
 it (18.3 ps at tt, 81.2 ps at ff_cold, 42.8 ps at ss_hot and 50.9 ps at ss_cold
-against a budget of 15 ps). With the new charge pump an up correction moves the
-loop node by +0.2595 mV and a down correction by -0.2194 mV at tt (+0.3259 and
--0.2993 mV at ff_cold), against +0.26 and -0.14 mV in run G. The power figure
-splits into 265.45 uW for the analog column and 109.00 uW for
-tdc_control from OpenSTA, with the activity that the gate-level control dumped
-in the same run (163.0 uW in run G), so the column stays under the plan's
-400 uW at typical. The supply bench gave codes 3841, 3841 and
-3840 at 1.08, 1.2 and 1.32 V, with the stop 307, 255 and 221 ps after its clock
-edge and the line at 4.972, 4.957 and 4.926 ns; the move of one code meets the
-row's limit of 1 LSB with no margin. The start-up bench gives a vbias time
-constant of 0.63 ns at tt, 0.59 ns at ff_cold, 0.72 ns at ss_hot and 0.47 ns at
-ss_cold, inside the 1 ns budget. The slow corners still do not lock, because
-the replica preset sits 54 to 57 mV below the lock voltage there. A resized
-stage and a faster preset were tried in this revision and not adopted
-(doc/failures.rst, notes 19 and 20). The reasons for each unmet row are in
-signoff/pending, and the design failures met on the way are in
+against a budget of 15 ps). An up correction moves the loop node by +0.2595 mV
+and a down correction by -0.2194 mV at tt (+0.3259 and -0.2993 mV at ff_cold).
+The frame, shrink and supply figures are the same as in run J, the previous
+clean-clone run, because none of their circuits or benches changed.
+
+The power bench runs the 2 us frame as two windows side by side, both from the
+lock voltage: the first microsecond with the conversion, and 500 ns of
+calibration alone, which stands for the second microsecond because calibration
+in lock is stationary (doc/failures.rst, note 23). The analog column takes
+220.41 uW in the conversion window and 289.67 uW in the calibration window, and
+tdc_control 127.0 and 81.5 uW from OpenSTA, with the activity that the
+gate-level control dumped in each window. The frame's mean is 255.04 uW analog
+and 104.25 uW logic, 359.29 uW in all, under the plan's 400 uW at typical.
+
+The supply bench gave codes 3841, 3841 and 3840 at 1.08, 1.2 and 1.32 V, with
+the stop 307, 255 and 221 ps after its clock edge and the line at 4.972, 4.957
+and 4.926 ns, so the move of one code meets the row's limit of 1 LSB with no
+margin. The start-up bench gives a vbias time constant of 0.64 ns at tt,
+0.60 ns at ff_cold, 0.72 ns at ss_hot and 0.46 ns at ss_cold, inside the 1 ns
+budget, and the settled loop node held for 1.3 us droops by the equivalent of
+0.31 ps of line length at tt and at most 1.27 ps (ff_cold). The slow corners
+still do not lock, because the replica preset sits 54 to 57 mV below the lock
+voltage there (doc/failures.rst, notes 15, 19 and 20). The reasons for each
+unmet row are in signoff/pending, and the design failures met on the way are in
 doc/failures.rst. The crossings of the ranges that the corners leave out are in
 doc/crossings.rst.
 
@@ -118,26 +125,30 @@ Any other bench runs the same way (`make shrink`, `make startup`, `make supply`,
 no row names). `make crossings` runs the block benches at the crossings of the
 ranges (doc/crossings.rst), outside CI.
 
-The table gives the length of one run of each bench in run J, the clean-clone
-CI run of this revision, on this project's slower machine (8 cores, AMD EPYC),
-where the first column's frame had taken 114 to 148 minutes a corner. The
-minutes are wall time from the files that signoff wrote; the runs shared the 8
-cores with up to two development runs, and `ps` showed each ngspice run at
-about 85% of a core, so the CPU minutes are about 0.85 times these. signoff
-runs the corners and samples side by side, and the whole of .ci/run took
-108 minutes (6479 s), over the plan's 75 minutes. Part of that is the load of
-the development runs: run G's frame at ff_cold took 62 CPU minutes, and the
-previous submission's CI run took 83 minutes.
+The table gives the length of each bench's runs in run O. The CPU and wall
+minutes were read from `ps` every 15 s for each ngspice process. For its first
+30 minutes run O shared the cores with one development run of the power bench
+(two ngspice processes), so the wall minutes of that part are a little long.
+signoff runs the corners and samples side by side on up to eight processes, and
+the whole of .ci/run took 56 minutes (3366 s), inside the plan's 75 minutes.
+The frame at ff_cold is the critical path. The machine's speed class was not
+measured apart from these runs. Its frame at tt takes about 7 s of CPU a clock
+cycle, close to the 6 to 10 s that the plan gives for the slower machine.
 
-| Bench | Runs in CI | Wall minutes a run, run J |
-|---|---|---|
-| frame (350 cycles) | 4 corners | 63.7 at tt, 50.3 at ss_hot, 58.4 at ss_cold, 74.4 at ff_cold |
-| shrink | 4 corners, 8 samples | 6 to 9 a sample, the 32 samples in 57 on four cores |
-| startup | 4 corners | 5 to 6 |
-| supply | tt, three supplies side by side | 29.9 for the three |
-| power | tt | 46.8, the lock bisection included, at reltol 1e-3 (doc/failures.rst, note 18) |
-| shrink_line (DRC, LVS, extraction, one row) | 4 corners | under 6 in all |
-| planted faults | startup at 4 corners, layout by LVS | 4.1 for the four start-up runs |
+| Bench | Runs in CI | CPU minutes a run, run O | Wall minutes a run, run O |
+|---|---|---|---|
+| frame (350 cycles) | 4 corners | 41.1 at tt, 48.0 at ff_cold, 31.4 at ss_hot, 37.6 at ss_cold | 47.3, 54.1, 37.6, 43.8 |
+| shrink | 4 corners, 8 samples | 2.2 to 3.9 a sample, 3.0 on average | 2.5 to 4.4 a sample |
+| startup | 4 corners | 1.2 to 1.4 | 1.0 to 1.5 |
+| supply | tt, three supplies side by side | 55.1 for the three | 19.9 |
+| power | tt, lock search then two windows side by side | 1.9, then 14.7 and 19.1 | 2.3, then 19.6 |
+| shrink_line (DRC, LVS, extraction, one row) | 4 corners | 0.9 to 1.2 for the row | under 3 in all |
+| planted faults | startup at 4 corners, layout by LVS | 1.2 a corner | 1.3 |
+
+Every bench keeps to the plan's CPU minutes except the slowest shrink samples,
+which take up to 3.9 minutes against 3.5. The shrink bench does not yet measure
+the latch thresholds and the capture point, which the plan books in those
+3.5 minutes.
 
 ## 4. Repository
 
