@@ -2,10 +2,15 @@
 # ----------------------------------------------------------------------------
 # shrink.py   Line lock point, stage shrinks and linearity
 # ----------------------------------------------------------------------------
-"""All runs share one ngspice session, so they see one mismatch draw."""
+"""All runs share one ngspice session, so they see one mismatch draw.
+
+The latch thresholds are estimates, taken on separate copies of the latches
+in that draw and not on the line's own latches.
+"""
 
 import math
 import os
+import statistics
 import sys
 from pathlib import Path
 
@@ -35,6 +40,27 @@ FULL = 300.0                       # ps, a tap pulse at least this wide has both
 GAIN = 10.0                        # ps of width a lattice step, until the runs give it
 WIDTH_TAPS = range(0, STAGES + 1, 4)
 
+# ---- Parts of the deck ------------------------------------------------------
+LINE, GENERATOR = 0, 1
+COPIES_DECK = "shrink_copies.sp"
+
+# ---- Capture point ----------------------------------------------------------
+CAPTURE_LOW = -64e-12              # s, stop lead taken as not ended by the edge
+CAPTURE_HIGH = 192e-12             # s, stop lead taken as ended by the edge
+CAPTURE_STEP = 2e-12               # s, decision resolution
+CAPTURE_MARGIN = 100e-12           # s, after the pulse's end at an edge that ends it
+CAPTURE_RUNS = 8                   # at most
+CAPTURE_FALL = 0.3e-9              # s, first clock fall when the clock starts high
+
+# ---- Latch copies -----------------------------------------------------------
+COPY_SPAN = 64e-12                 # s, either side of the centre of the search
+COPY_STEP = 2e-12                  # s, decision resolution
+COPY_RUNS = 6                      # halvings of twice the span down to the step
+COPY_AT = 0.2e-9                   # s, start of each copy's test pulse
+COPY_EDGE = 30e-12                 # s, ramp of the test pulses, as a tap's edges
+COPY_SETTLE = 0.4e-9               # s, after the widest test pulse, latch resolved
+COPY_WIDE = 600e-12                # s, pulse that gives each drive stage's shrink
+
 
 def width_lines(vdd, next_edge):
     """Nutmeg that sets width, the pulse width projected to tap 32, from the run's tap areas.
@@ -57,6 +83,177 @@ def width_lines(vdd, next_edge):
         lines += [f"  if area{tap} >= {FULL}", f"    let width = {projected}", "    let valid = 1", "  end"]
     lines += ["  let total = area0 - width", "  let peak = vecmax(v(xl.tap32))"]
     return lines
+
+
+def copy_deck(header, netlist):
+    """Deck of the latch copies, sourced in the line's session.
+
+    Each copy sits behind a drive stage and is loaded by a next stage and the
+    wires, as a latch in the line is. The copies have a deck of their own,
+    because in a branch of the line's deck they added about 1.2 s of parsing
+    to every reset of the line.
+    """
+    ramp = f"{COPY_EDGE * 1e12:g}p"
+    lines = [
+        "shrink line latch copies",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        "* ---- Sources ---------------------------------------------------------------",
+        f".param vb={LOCK_LOW} copy_at={COPY_AT:g} "
+        + " ".join(f"copy_w{j}={COPY_WIDE:g}" for j in range(1, STAGES + 1)),
+        "vdd   vdd       0 {vdd}",
+        "vb    copy_bias 0 {vb}",
+        "vclr  clr_n     0 pwl(0 0 0.05n 0 0.10n {vdd})",
+        "",
+        "* ---- Latch copies ----------------------------------------------------------",
+    ]
+    for j in range(1, STAGES + 1):
+        latch = "tap_latch_last" if j == STAGES else "tap_latch"
+        lines += [
+            f"vc{j:<3} copy_in{j:<3} 0 pwl(0 0 {{copy_at}} 0 {{copy_at + {ramp}}} {{vdd}} "
+            f"{{copy_at + copy_w{j}}} {{vdd}} {{copy_at + copy_w{j} + {ramp}}} 0)",
+            f"xcd{j:<3} copy_in{j:<3} copy_tap{j:<3} copy_bias vdd 0 shrink_stage",
+            f"xcn{j:<3} copy_tap{j:<3} copy_next{j:<3} copy_bias vdd 0 shrink_stage",
+            f"xcl{j:<3} copy_tap{j:<3} clr_n copy_q{j:<3} vdd 0 {latch}",
+            f"cct{j:<3} copy_tap{j:<3} 0 2f",
+            f"ccn{j:<3} copy_next{j:<3} 0 2f",
+            f"ccq{j:<3} copy_q{j:<3} 0 10f",
+            "",
+        ]
+    lines += [
+        "* Source stepping at once, as in the line's deck. The first Newton attempt",
+        "* fails here and took 1.5 s of each 2 s operating point, so it is skipped.",
+        ".option method=gear reltol=1e-4 rshunt=1e12 gminsteps=0 noopiter",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def capture_control(vdd, period):
+    """Nutmeg that bisects the stop lead before an edge down to the capture point, on part GENERATOR."""
+    half = vdd / 2
+    first = CAPTURE_FALL + period / 2
+    return [
+        "* ---- Capture point ---------------------------------------------------------",
+        "* Conversions on the generator alone, with the line's first stage as its",
+        "* load. A stop is taken by the edge when the pulse has ended shortly after",
+        "* that edge plus the end delay of the wide run, so each run stops there.",
+        "* The clock starts high, so that the replica flip-flop is reset by a",
+        "* falling edge before the first rising one, which comes 2.8 ns in instead",
+        "* of 5.8 ns. Runs at a loose tolerance moved the capture point by 14 ps,",
+        "* so every run keeps the deck's own. The bisection ends when two runs 2 ps",
+        "* apart disagree.",
+        "setplot const",
+        f"let cap_early = {CAPTURE_LOW:.4g}",
+        f"let cap_late = {CAPTURE_HIGH:.4g}",
+        "let cap_runs = 0",
+        "let cap_lead = 0",
+        "let cap_stop = 0",
+        "let cap_level = 0",
+        f"let cap_decide = {first:.6g} + end_delay + {CAPTURE_MARGIN:.4g}",
+        "let cap_tran = cap_decide + 20p",
+        f"alterparam part = {GENERATOR}",
+        f"alterparam clk_low = {vdd}",
+        "alterparam clk_high = 0",
+        f"alterparam clk_at = {CAPTURE_FALL:g}",
+        f"while cap_late - cap_early > {1.01 * CAPTURE_STEP:.4g} & cap_runs < {CAPTURE_RUNS}",
+        "  let cap_lead = (cap_early + cap_late) / 2",
+        f"  let cap_stop = {first:.6g} - cap_lead",
+        "  alterparam tstop = $&cap_stop",
+        "  reset",
+        "  option noopiter",
+        "  save v(pulse)",
+        "  tran 20p $&cap_tran",
+        "  let cap_level = -1",
+        "  meas tran cap_level find v(pulse) at=$&cap_decide",
+        "  echo capture_lead = $&cap_lead",
+        "  echo capture_level = $&cap_level",
+        f"  if cap_level < {half}",
+        "    let cap_late = cap_lead",
+        "  else",
+        "    let cap_early = cap_lead",
+        "  end",
+        "  let cap_runs = cap_runs + 1",
+        "end",
+        "",
+    ]
+
+
+def copy_control(vdd):
+    """Nutmeg that bisects each latch copy's set threshold, all copies at once, in the copies' deck."""
+    half = vdd / 2
+    copies = range(1, STAGES + 1)
+    lines = [
+        "* ---- Latch thresholds, estimated on copies ---------------------------------",
+        "* The first run sends every copy a wide pulse, which gives each drive",
+        "* stage's own shrink, so that a threshold is referred to the tap as the",
+        "* line's tap widths are. Each later run gives every copy one test pulse of",
+        "* its own width, and each copy bisects around the width at tap 32 that just",
+        "* sets latch 32 in the line, plus its own drive stage's shrink. A single",
+        "* pulse shrinks 30 to 50 ps less than a stage in the running line, so a",
+        "* search centred on the line's shrink ran off its end at ss_hot. Every",
+        "* pulse is the first after the operating point, because a drive stage",
+        "* shrank a pulse 0.5 ns after another by 28 ps more than one 1 ns after it.",
+        "setplot const",
+        f"let copy_stop = {COPY_AT + COPY_WIDE + COPY_SETTLE:.4g}",
+        "let copy_runs = 0",
+        "let copy_level = 0",
+        "let copy_widest = 0",
+        "let copy_decide = 0",
+    ]
+    for j in copies:
+        lines += [f"let copy_low{j} = 0", f"let copy_high{j} = 0", f"let copy_probe{j} = 0",
+                  f"let copy_shrink{j} = -1"]
+    lines += [
+        f"source {COPIES_DECK}",
+        "alterparam vb = $&vlock",
+        "",
+        "* drive stage shrinks",
+        "reset",
+        "save " + " ".join(f"v(copy_tap{j})" for j in copies),
+        "tran 20p $&copy_stop",
+    ]
+    for j in copies:
+        lines += [f"let copy_tw{j} = -1",
+                  f"meas tran copy_tw{j} trig v(copy_tap{j}) val={half} rise=1 targ v(copy_tap{j}) val={half} fall=1",
+                  f"let copy_shrink{j} = {COPY_WIDE} - copy_tw{j}",
+                  f"let copy_probe{j} = copy_base + copy_shrink{j}",
+                  f"let copy_low{j} = copy_probe{j} - {COPY_SPAN}",
+                  f"let copy_high{j} = copy_probe{j} + {COPY_SPAN}",
+                  f"if copy_shrink{j} > copy_widest",
+                  f"  let copy_widest = copy_shrink{j}",
+                  "end"]
+    lines += [
+        f"let copy_decide = {COPY_AT} + copy_base + copy_widest + {COPY_SPAN} + {COPY_SETTLE}",
+        "",
+        "* thresholds",
+        f"while copy_runs < {COPY_RUNS}",
+        *[f"  alterparam copy_w{j} = $&copy_probe{j}" for j in copies],
+        "  reset",
+        "  save " + " ".join(f"v(copy_q{j})" for j in copies),
+        "  tran 20p $&copy_decide",
+    ]
+    for j in copies:
+        lines += [
+            "  let copy_level = -1",
+            f"  meas tran copy_level find v(copy_q{j}) at=$&copy_decide",
+            f"  if copy_level > {half}",
+            f"    let copy_high{j} = copy_probe{j}",
+            "  else",
+            f"    let copy_low{j} = copy_probe{j}",
+            "  end",
+            "  if copy_level < -0.5",
+            "    echo copy_unread = 1",
+            "  end",
+            f"  let copy_probe{j} = (copy_low{j} + copy_high{j}) / 2",
+        ]
+    lines += ["  let copy_runs = copy_runs + 1", "end", "echo copy_base = $&copy_base"]
+    for j in copies:
+        lines += [f"echo copy{j}_low = $&copy_low{j}", f"echo copy{j}_high = $&copy_high{j}",
+                  f"echo copy{j}_shrink = $&copy_shrink{j}"]
+    return lines + [""]
 
 
 def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=LOCK_LOW, high=None, step=LOCK_STEP,
@@ -85,6 +282,29 @@ def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=LOCK_LOW
             "xfol  vloop vbias pbias vdd 0 vbias_buffer",
         ]
 
+    generator = "xg    clk stop cal arm pulse done vdd 0 interval_gen"
+    line = f"xl    pulse vbias clr_n clr_n {outputs} vdd 0 shrink_line"
+    if lock_only:
+        clock = f"vclk  clks  0 pulse(0 {{vdd}} {EDGE} 50p 50p {{per/2 - 50p}} {{per}})"
+        parts_params = []
+        dut = [generator, line]
+    else:
+        clock = "vclk  clks  0 pulse({clk_low} {clk_high} {clk_at} 50p 50p {per/2 - 50p} {per})"
+        parts_params = [f".param part={LINE} clk_low=0 clk_high={{vdd}} clk_at={EDGE:g}"]
+        dut = [
+            "* part picks the line with its generator or, for the capture point, the",
+            "* generator with the line's first stage as its load. Every device keeps",
+            "* its mismatch draw over alterparam and reset, whichever part is left out.",
+            generator,
+            f".if (part == {LINE})",
+            line,
+            ".else",
+            "xs1   pulse tap1 vbias vdd 0 shrink_stage",
+            "cw_in pulse 0 2f",
+            "cw_tap1 tap1 0 2f",
+            ".endif",
+        ]
+
     lines = [
         "shrink line lock and linearity",
         f'.include "{header}"',
@@ -93,12 +313,13 @@ def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=LOCK_LOW
         "",
         "* ---- Sources ---------------------------------------------------------------",
         f".param vb={low} per={period} cal_level={vdd} tstop=1",
+        *parts_params,
         "vdd   vdd   0 {vdd}",
         "",
         *knob,
         "",
         "* control through kit buffers",
-        f"vclk  clks  0 pulse(0 {{vdd}} {EDGE} 50p 50p {{per/2 - 50p}} {{per}})",
+        clock,
         "varm  arms  0 pwl(0 0 0.05n 0 0.10n {vdd})",
         "vclr  clrs  0 pwl(0 0 0.05n 0 0.10n {vdd})",
         "vcal  cals  0 {cal_level}",
@@ -110,8 +331,7 @@ def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=LOCK_LOW
         "xbstp stop  stops vdd 0 sg13g2_buf_1",
         "",
         "* ---- Device under test -----------------------------------------------------",
-        "xg    clk stop cal arm pulse done vdd 0 interval_gen",
-        f"xl    pulse vbias clr_n clr_n {outputs} vdd 0 shrink_line",
+        *dut,
         "",
         "* The operating point fails at ss_cold on nodes between series devices.",
         "* A 1 Tohm shunt on every node lets it converge and leaks under 1 pA.",
@@ -137,6 +357,8 @@ def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=LOCK_LOW
                "stride", "side", "last_side", "last_point", "last_width", "last_valid",
                "probed", "gap", "theta", "guessed", "least", "told_point", "told_peak", "have_told", "lattice",
                "found", "vlock", "delta", "tf0", "tf1", "tstop0", "tstop1"]
+    if not lock_only:
+        lasting += ["end_delay", "copy_base"]
     lines += [f"let {name} = 0" for name in lasting]
     lines += [
         "",
@@ -329,6 +551,11 @@ def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=LOCK_LOW
         lines.append(f"meas tran w{j} trig v({node}) val={half} rise=1 targ v({node}) val={half} fall=1")
         lines.append(f"echo width{j} = $&w{j}")
     lines += [
+        "let pulse_end = -1",
+        f"meas tran pulse_end when v(pulse)={half} fall=1",
+        f"let end_delay = pulse_end - {EDGE + wide_period:.6g}",
+        "echo end_delay = $&end_delay",
+        f"let copy_base = w{STAGES} - {WIDE}",
         "let rise32 = -1",
         "let fall32 = -1",
         f"meas tran rise32 trig v(pulse) val={half} rise=1 targ v(xl.tap32) val={half} rise=1",
@@ -356,7 +583,7 @@ def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=LOCK_LOW
             lines.append(f"let k{j} = -1")
             lines.append(f"meas tran k{j} find v(q{j}) at={therm_stop - 0.1e-9:.4g}")
             lines.append(f"echo therm{index}_q{j} = $&k{j}")
-    lines += ["", "end", ".endc", ".end", ""]
+    lines += ["", *capture_control(vdd, period), *copy_control(vdd), "end", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -382,6 +609,47 @@ def lock_point(found, vdd, low=LOCK_LOW, high=None, step=LOCK_STEP):
     return vlock
 
 
+def capture_point(found, vdd):
+    """Capture point in ps, once two runs a step apart disagree and every run agrees with it."""
+    leads = found.get("capture_lead", [])
+    levels = found.get("capture_level", [])
+    if not leads or len(levels) != len(leads) or min(levels) < -0.5:
+        raise MeasureError("a capture run has no reading of the pulse")
+    taken = [lead for lead, level in zip(leads, levels) if level < vdd / 2]
+    missed = [lead for lead, level in zip(leads, levels) if level >= vdd / 2]
+    if not taken or not missed:
+        raise MeasureError(f"capture point outside {CAPTURE_LOW * 1e12:g} to {CAPTURE_HIGH * 1e12:g} ps")
+    if max(missed) > min(taken):
+        raise MeasureError("the edge takes a stop and misses an earlier one")
+    if min(taken) - max(missed) > 1.01 * CAPTURE_STEP:
+        raise MeasureError(f"capture search stopped after {len(leads)} runs, short of its step")
+    return (min(taken) + max(missed)) / 2 * 1e12
+
+
+def copy_thresholds(found):
+    """Set threshold of each latch copy in ps, referred to its tap as the line's tap widths are.
+
+    A copy's threshold is the input width that just sets it, less the shrink of
+    its own drive stage.
+    """
+    if "copy_unread" in found:
+        raise MeasureError("a latch copy was not read")
+    base = found["copy_base"][0]
+    thresholds = []
+    for j in range(1, STAGES + 1):
+        low, high = found[f"copy{j}_low"][0], found[f"copy{j}_high"][0]
+        shrink = found[f"copy{j}_shrink"][0]
+        if not 0 < shrink < COPY_WIDE:
+            raise MeasureError(f"drive stage of latch copy {j} has no shrink")
+        centre = base + shrink
+        if low <= centre - COPY_SPAN * 0.999 or high >= centre + COPY_SPAN * 0.999:
+            raise MeasureError(f"latch copy {j} sets outside its search")
+        if high - low > 1.01 * COPY_STEP:
+            raise MeasureError(f"latch copy {j} was not searched down to its step")
+        thresholds.append(((low + high) / 2 - shrink) * 1e12)
+    return thresholds
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -392,6 +660,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     settle = SETTLE_SLOW if os.environ.get("SIGNOFF_PROCESS") == "ss" else SETTLE
+    (folder / COPIES_DECK).write_text(copy_deck(header, netlist))
     found = values(run_deck(folder, "shrink", deck(header, netlist, root, vdd, period, settle)))
     vlock = lock_point(found, vdd)
 
@@ -408,9 +677,16 @@ def main():
         print("shrink: edge delays to tap 32 were not measured", file=sys.stderr)
         return 1
 
+    # capture point and latch thresholds
+    if found["end_delay"][0] <= 0:
+        print("shrink: the wide run's pulse end was not measured", file=sys.stderr)
+        return 1
+    capture = capture_point(found, vdd)
+    thresholds = copy_thresholds(found)
+
     # linearity
     try:
-        dnl, inl = dnl_inl(fine_code_widths(shrinks, delta))
+        dnl, inl = dnl_inl(fine_code_widths(shrinks, delta, thresholds, capture))
     except MeasureError as error:
         print(f"shrink: {error}", file=sys.stderr)
         return 1
@@ -444,6 +720,11 @@ def main():
     print(f"tf_ps = {fall32 * 1e12 / STAGES:.2f}")
     print(f"tr32_ns = {rise32 * 1e9:.3f}")
     print(f"vlock_v = {vlock:.4f}")
+    print(f"capture_ps = {capture:.1f}")
+    print(f"capture_limit_ps = {shrinks[0] - abs(delta):.1f}")
+    print(f"copy_threshold_sigma_ps = {statistics.stdev(thresholds):.2f}")
+    print(f"copy_threshold_min_ps = {min(thresholds):.2f}")
+    print(f"copy_threshold_max_ps = {max(thresholds):.2f}")
     for index, (k, expected) in enumerate(reports):
         print(f"therm{index}_k = {k}")
         print(f"therm{index}_k_expected = {expected}")

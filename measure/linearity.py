@@ -26,16 +26,42 @@ def _check_numbers(values, what):
     return values
 
 
-def fine_code_widths(shrinks_ps, delta_ps):
-    """Widths of the fine codes from the stage shrinks at lock.
+def fine_code_widths(shrinks_ps, delta_ps, thresholds_ps=None, capture_ps=0.0):
+    """Widths of the fine codes, in the order of the number of latches set.
 
-    The code that holds stops just before a clock edge is s1 - delta wide and
-    code k (1 to 31 latches set) is the shrink of the stage after tap k.
+    Stops are taken by the first clock edge at least capture_ps after them, so
+    their lead on that edge runs over one period from the capture point. Latch
+    j sets once the lead reaches its transition, the shrink up to tap j less
+    delta plus the difference of its threshold from latch 32's, since the lock
+    puts latch 32's transition at exactly one period. A ones count sets the
+    code, so the transitions are taken in order. A stop that also sets latch
+    32 reads fine code 31, as one that sets none does. With equal thresholds
+    and the capture point between 0 and s1 - delta, code 0 is s1 - delta wide
+    and code k is the shrink of the stage after tap k.
     """
     shrinks = _check_numbers(shrinks_ps, "shrinks")
-    if not math.isfinite(delta_ps):
-        raise MeasureError("delta is not a finite number")
-    widths = [shrinks[0] - delta_ps] + shrinks[1:]
+    thresholds = [0.0] * len(shrinks) if thresholds_ps is None else _check_numbers(thresholds_ps, "thresholds")
+    if len(thresholds) != len(shrinks):
+        raise MeasureError(f"thresholds: {len(shrinks)} expected, found {len(thresholds)}")
+    for value, what in ((delta_ps, "delta"), (capture_ps, "the capture point")):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{what} is not a finite number")
+
+    # transitions in stop lead
+    reach = 0.0
+    transitions = []
+    for shrink, threshold in zip(shrinks, thresholds):
+        reach += shrink
+        transitions.append(reach - delta_ps + threshold - thresholds[-1])
+    period = reach - delta_ps
+    transitions.sort()
+
+    # code widths over one period of leads
+    def overlap(low, high):
+        return max(0.0, min(high, capture_ps + period) - max(low, capture_ps))
+
+    widths = [overlap(-math.inf, transitions[0]) + overlap(transitions[-1], math.inf)]
+    widths += [overlap(low, high) for low, high in zip(transitions, transitions[1:])]
     if min(widths) <= 0:
         raise MeasureError("a code has no width: the line is not locked")
     return widths

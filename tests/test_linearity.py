@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_linearity.py   Tests of the DNL and INL code
 # ----------------------------------------------------------------------------
+import math
+
 import pytest
 
 from measure.linearity import (MeasureError, dnl_inl, dnl_inl_from_histogram, fine_code_widths,
@@ -79,6 +81,73 @@ def test_boundary_dnl_matches_formula():
 def test_unlocked_line_fails():
     with pytest.raises(MeasureError):
         fine_code_widths([10.0] * 32, 20.0)
+
+
+# Latch thresholds and the capture point
+
+S = 156.25
+
+
+def test_neighbours_threshold_difference_moves_one_transition():
+    thresholds = [0.0] * 32
+    thresholds[4] = 10.0
+    widths = fine_code_widths([S] * 32, 0.0, thresholds)
+    assert widths[4] == pytest.approx(S + 10.0)
+    assert widths[5] == pytest.approx(S - 10.0)
+    assert widths[:4] + widths[6:] == pytest.approx([S] * 30)
+
+
+def test_common_threshold_changes_nothing():
+    assert fine_code_widths([S] * 32, 12.0, [37.0] * 32) == pytest.approx(fine_code_widths([S] * 32, 12.0))
+
+
+def test_latch_32_threshold_moves_the_boundary_codes():
+    # the lock holds latch 32's transition at one period, so the others move
+    thresholds = [0.0] * 31 + [10.0]
+    widths = fine_code_widths([S] * 32, 5.0, thresholds)
+    assert widths[0] == pytest.approx(S - 5.0 - 10.0)
+    assert widths[31] == pytest.approx(S + 10.0)
+
+
+def test_capture_point_inside_the_boundary_code_changes_nothing():
+    for capture in (0.0, 60.0, S - 23.0):
+        assert fine_code_widths([S] * 32, 23.0, capture_ps=capture) == pytest.approx(fine_code_widths([S] * 32, 23.0))
+
+
+def test_late_capture_point_widens_code_31_and_narrows_code_30():
+    # the review's case: 260 ps of lead gives code 31 260 ps and code 30 52 ps
+    widths = fine_code_widths([S] * 32, 0.0, capture_ps=260.0)
+    assert widths[0] == pytest.approx(260.0)
+    assert widths[1] == pytest.approx(2 * S - 260.0)
+    assert widths[2:] == pytest.approx([S] * 30)
+
+
+def test_negative_capture_point_widens_code_31_and_narrows_code_0():
+    widths = fine_code_widths([S] * 32, 10.0, capture_ps=-20.0)
+    assert widths[0] == pytest.approx(S - 10.0 + 20.0)
+    assert widths[31] == pytest.approx(S - 20.0)
+
+
+def test_widths_fill_one_period():
+    shrinks = [S + 3.0 * math.sin(index) for index in range(32)]
+    thresholds = [5.0 * math.cos(3 * index) for index in range(32)]
+    delta = sum(shrinks) - 5000.0
+    for capture in (-30.0, 0.0, 50.0, 200.0):
+        widths = fine_code_widths(shrinks, delta, thresholds, capture)
+        assert sum(widths) == pytest.approx(5000.0)
+
+
+def test_latch_out_of_order_counts_in_order():
+    # latch 5 sets after latch 6, and the ones count takes them in order
+    thresholds = [0.0] * 32
+    thresholds[4] = S + 20.0
+    widths = fine_code_widths([S] * 32, 0.0, thresholds)
+    assert widths[4:7] == pytest.approx([2 * S, 20.0, S - 20.0])
+
+
+def test_threshold_count_must_match():
+    with pytest.raises(MeasureError, match="thresholds"):
+        fine_code_widths([S] * 32, 0.0, [0.0] * 31)
 
 
 # Histograms
