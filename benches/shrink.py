@@ -192,7 +192,7 @@ def copy_control(vdd):
         "* line's tap widths are. Each later run gives every copy one test pulse of",
         "* its own width, and each copy bisects around the width at tap 32 that just",
         "* sets latch 32 in the line, plus its own drive stage's shrink. A single",
-        "* pulse shrinks 30 to 50 ps less than a stage in the running line, so a",
+        "* pulse shrinks 20 to 50 ps less than a stage in the running line, so a",
         "* search centred on the line's shrink ran off its end at ss_hot. Every",
         "* pulse is the first after the operating point, because a drive stage",
         "* shrank a pulse 0.5 ns after another by 28 ps more than one 1 ns after it.",
@@ -202,6 +202,7 @@ def copy_control(vdd):
         "let copy_level = 0",
         "let copy_widest = 0",
         "let copy_decide = 0",
+        "let copy_tran = 0",
     ]
     for j in copies:
         lines += [f"let copy_low{j} = 0", f"let copy_high{j} = 0", f"let copy_probe{j} = 0",
@@ -227,13 +228,16 @@ def copy_control(vdd):
                   "end"]
     lines += [
         f"let copy_decide = {COPY_AT} + copy_base + copy_widest + {COPY_SPAN} + {COPY_SETTLE}",
+        "* Each run ends 20 ps after the decision, because $& gives six digits and",
+        "* a stop rounded down left the decision outside the run.",
+        "let copy_tran = copy_decide + 20p",
         "",
         "* thresholds",
         f"while copy_runs < {COPY_RUNS}",
         *[f"  alterparam copy_w{j} = $&copy_probe{j}" for j in copies],
         "  reset",
         "  save " + " ".join(f"v(copy_q{j})" for j in copies),
-        "  tran 20p $&copy_decide",
+        "  tran 20p $&copy_tran",
     ]
     for j in copies:
         lines += [

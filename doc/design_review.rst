@@ -148,10 +148,8 @@ that held and its disposition.
      - breaks a row
      - The end flip-flop's clock passes a replica of the stop's path, so the capture
        lead is about the flip-flop's setup time, between 0 and s - delta.
-     - ``make capture`` (benches/line_check.sp) measured a capture lead of 49 ps at
-       tt and 91 ps at ss_hot on the circuits of the drawn-line revision; a sweep
-       of stops across a clock edge in the shrink bench is still to come and is
-       listed in signoff/pending
+     - shrink bench, which bisects the capture point in every corner and sample
+       and counts it in the code widths of dnl_lsb and inl_lsb
    * - 2.4
      - A dark count in the half cycle before the laser edge ends the pulse on the laser
        edge, and a valid false code is given while the real echo is lost.
@@ -163,9 +161,10 @@ that held and its disposition.
        latch's threshold, which moves each code transition by the difference of
        neighbouring thresholds.
      - breaks a row unseen
-     - Transitions to be taken from the latch outputs, or each latch's threshold
-       measured in the same mismatch sample.
-     - still open, listed in signoff/pending
+     - Each latch's threshold measured in the same mismatch sample.
+     - shrink bench, which counts the thresholds in the code widths. They are
+       estimated on copies of the latches behind drive stages of their own in
+       the same draw, not on the line's own latches.
 
 4. Review of the revised plan
 =============================
@@ -208,7 +207,9 @@ The table gives each case that held, its fix and what covers it now.
      - breaks a row
      - The end flip-flop's clock is to get about half a setup time of kit-cell
        delay and Toff is to be shortened to match.
-     - not built yet, listed in signoff/pending (capture_sweep)
+     - The capture point is measured by the shrink bench at every corner and
+       sample. The added clock delay and the shorter Toff are not built yet,
+       listed in signoff/pending (capture_point).
    * - 3.4
      - From a preset 1 ns fast, lock needs about 256 cycles and the frame about 372.
      - breaks rows and CI

@@ -412,3 +412,29 @@ mean power is the mean of the two windows' mean powers. The bench alone at tt
 and 127 uW for the analog column and the control in the conversion window and
 289.67 and 81.5 uW in the calibration window. Its windows took 14.4 and about
 20 CPU minutes, after about 2 minutes of lock search.
+
+24. Latch-copy search centred on the line's shrink
+==================================================
+
+The shrink bench estimates each latch's set threshold on a copy of the latch
+behind a drive stage of its own, in the same mismatch draw as the line. In the
+first run at ss_hot (development run of 2026-12-23, two samples) every search
+was centred on the input width that just sets latch 32 in the line, and the
+bench stopped with 'latch copy 7 sets outside its search'. A single pulse
+through a drive stage shrank by 105 to 137 ps there, while the line's stages
+at lock shrank by 156 ps on average, so the copies set 15 to 63 ps below the
+centre of its 64 ps half-span. Each copy's search is now centred on the width
+at tap 32 that just sets latch 32 in the line plus the shrink of its own drive
+stage, taken from the copies' first run. All four corners then ran with
+thresholds inside their searches, at about 4 CPU minutes a sample.
+
+25. Latch-copy decision outside its run
+=======================================
+
+In the clean-clone CI run of the new shrink bench (run P, 2026-12-23), sample 4
+at tt stopped with 'find(AT) : out of interval' on every latch copy. Each
+threshold run was a transient to the decision time itself, passed to ngspice
+through $&, which prints six significant digits. In that sample the printed
+stop rounded down, so the decision time lay just after the run's end. The
+capture point's runs already ended 20 ps after their decision, and the copies'
+runs now do the same. Run P was stopped once the failure was found.
