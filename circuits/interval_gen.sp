@@ -24,13 +24,17 @@ xand  end_d start enable vdd vss  sg13g2_and2_1
 * The end clock passes a replica of the stop path (selector leg, start
 * flip-flop and enable gate), so the capture point is about one setup time.
 * The replica flip-flop is reset early in the low clock phase and released
-* well before the next rising edge.
+* well before the next rising edge. One setup time put the capture point
+* beyond s1 - |delta| at slow process. An inverter input on end_clk lowers it
+* by 10 ps at ff_cold, 16 ps at tt and 24 to 26 ps at the slow corners,
+* and start_clk carries the same load, so that Toff stays within 1 ps.
 xrsel rep_sel clk lo lo vdd vss   sg13g2_mux2_1
 xrlat clk_late clk vdd vss        sg13g2_dlygate4sd3_1
 xrrst rep_clr_n clk_n clk_late vdd vss sg13g2_nand2_1
 xrff  rep_q rep_q_n rep_sel hi rep_clr_n vdd vss sg13g2_dfrbp_1
 xrld  rep_load rep_q vdd vss      sg13g2_inv_1   $ loads rep_q as start is loaded
 xrand end_clk rep_q hi vdd vss    sg13g2_and2_1
+xecl  end_clk_load end_clk vdd vss sg13g2_inv_1   $ delays the end clock
 
 * end flip-flop
 xend  end end_n end_clk end_d clr_n vdd vss sg13g2_dfrbp_1
@@ -59,6 +63,7 @@ xnf2  ns2    hi     vss vss sg13_lv_nmos w=0.3u  l=0.13u
 * flip-flop, so that Toff' is left with the Toff chain alone. Two copies
 * of the chain match the threshold of latch 32 at the typical corner.
 xsand start_clk start hi vdd vss  sg13g2_and2_1
+xscl  start_clk_load start_clk vdd vss sg13g2_inv_1   $ as end_clk is loaded
 xsff  launch launch_n start_clk hi clr_n vdd vss sg13g2_dfrbp_1
 
 * pulse = launch and not delayed end
