@@ -50,26 +50,26 @@ upper bits only the carries.
 
 ## 2. Results
 
-Run O is `.ci/run` of commit 5c69a51 on a clean clone with an empty HOME, on an
-8-core machine that gives its processor as AMD EPYC, started at 22:37 UTC on
+Run Q is `.ci/run` of commit 1abd08e on a clean clone with an empty HOME, on an
+8-core machine that gives its processor as AMD EPYC, started at 23:55 UTC on
 2026-12-23. Every figure below comes from the schematic with estimated wire
 loads. The drawn line passes its own sign-off (section 5) but is not yet in the
 column's benches. The table gives each row of the specification with its limit.
 
 | Row | Limit | tt | ff_cold | ss_hot | ss_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
-| lsb_ps (frame) | 140.4 to 171.6 | 154.12 | 152.74 | no lock | no lock | O | pending |
-| lock_cycles (frame) | 400 | 188.6 | 62.5 | no lock | no lock | O | pending |
-| dither_ps (frame) | 50 | 35.47 | 156.45 | no lock | no lock | O | pending |
-| step_ps (frame) | 20 | 36.34 | 71.72 | 45.27 | 41.06 | O | pending |
-| interval_error_lsb (frame, tt) | 2 | 0.518 | | | | O | met |
-| interval_error_lsb (frame) | 2 | 0.518 | 0.727 | 6.535 | 4.433 | O | pending |
-| dnl_lsb (shrink, worst of 8) | 0.6 | 0.20 | 0.15 | 0.32 | 0.33 | O | met |
-| inl_lsb (shrink, worst of 8) | 1 | 0.43 | 0.59 | 0.48 | 0.52 | O | met |
-| settle_ns (startup) | 500 | 0 | 77.5 | 252.5 | 47.5 | O | met |
-| code_move_lsb (supply) | 1 | 1 | | | | O | met |
-| column_uw (power) | 500 | 359.29 | | | | O | met |
-| dnl stretch | 0.3 | 0.20 | 0.15 | 0.32 | 0.33 | O | printed, missed at ss_hot and ss_cold |
+| lsb_ps (frame) | 140.4 to 171.6 | 154.12 | 152.74 | no lock | no lock | Q | pending |
+| lock_cycles (frame) | 400 | 188.6 | 62.5 | no lock | no lock | Q | pending |
+| dither_ps (frame) | 50 | 35.47 | 156.45 | no lock | no lock | Q | pending |
+| step_ps (frame) | 20 | 36.34 | 71.72 | 45.27 | 41.06 | Q | pending |
+| interval_error_lsb (frame, tt) | 2 | 0.518 | | | | Q | met |
+| interval_error_lsb (frame) | 2 | 0.518 | 0.727 | 6.535 | 4.433 | Q | pending |
+| dnl_lsb (shrink, worst of 8) | 0.6 | 0.18 | 0.18 | 0.30 | 0.30 | Q | met |
+| inl_lsb (shrink, worst of 8) | 1 | 0.47 | 0.60 | 0.52 | 0.62 | Q | met |
+| settle_ns (startup) | 500 | 0 | 77.5 | 252.5 | 47.5 | Q | met |
+| code_move_lsb (supply) | 1 | 1 | | | | Q | met |
+| column_uw (power) | 500 | 359.29 | | | | Q | met |
+| dnl stretch | 0.3 | 0.18 | 0.18 | 0.3033 | 0.2975 | Q | printed, missed at ss_hot |
 
 The frame also prints the line at the preset release (5.61 ns at tt, 4.94 ns at
 ff_cold, 6.94 ns at ss_cold and beyond 10.6 ns at ss_hot) and the idle shift,
@@ -77,8 +77,29 @@ the change from the last probe before a conversion to the first reference after
 it (18.3 ps at tt, 81.2 ps at ff_cold, 42.8 ps at ss_hot and 50.9 ps at ss_cold
 against a budget of 15 ps). An up correction moves the loop node by +0.2595 mV
 and a down correction by -0.2194 mV at tt (+0.3259 and -0.2993 mV at ff_cold).
-The frame, shrink and supply figures are the same as in run J, the previous
-clean-clone run, because none of their circuits or benches changed.
+The frame and supply figures are the same as in runs J and O, the previous
+clean-clone runs, because none of their circuits or benches changed.
+
+The shrink bench now measures, in the same ngspice session and mismatch draw
+as the tap widths, the capture point of the end flip-flop and the set
+threshold of each latch, and counts both in the code widths of dnl_lsb and
+inl_lsb. The capture point is found by bisecting the stop's lead on a clock
+edge to 2 ps. The thresholds are estimates, taken on copies of the 32 latches,
+each behind a drive stage of its own in the same draw, and not on the line's
+own latches. The table gives the spread over the eight samples of each corner
+in run Q, with s1 - |delta|, the highest capture point that leaves the
+boundary code whole.
+
+| Figure | tt | ff_cold | ss_hot | ss_cold |
+|---|---|---|---|---|
+| capture point (ps) | 41 to 63 | 27 to 39 | 83 to 127 | 89 to 135 |
+| s1 - abs(delta) (ps) | 103.8 to 137.0 | 90.9 to 110.4 | 106.1 to 138.3 | 104.5 to 141.1 |
+| latch threshold sigma (ps) | 5.39 to 6.67 | 3.59 to 4.63 | 8.27 to 10.10 | 8.24 to 10.32 |
+| delta (ps) | -37.08 to -9.13 | -39.76 to -23.20 | -29.00 to 21.52 | -25.72 to 40.36 |
+
+The capture point lies beyond s1 - |delta| in sample 5 at ss_hot and samples 1
+and 6 at ss_cold, and the threshold spread is over its 8 ps budget at both slow
+corners. Both stay in signoff/pending.
 
 The power bench runs the 2 us frame as two windows side by side, both from the
 lock voltage: the first microsecond with the conversion, and 500 ns of
@@ -125,30 +146,31 @@ Any other bench runs the same way (`make shrink`, `make startup`, `make supply`,
 no row names). `make crossings` runs the block benches at the crossings of the
 ranges (doc/crossings.rst), outside CI.
 
-The table gives the length of each bench's runs in run O. The CPU and wall
-minutes were read from `ps` every 15 s for each ngspice process. For its first
-30 minutes run O shared the cores with one development run of the power bench
-(two ngspice processes), so the wall minutes of that part are a little long.
-signoff runs the corners and samples side by side on up to eight processes, and
-the whole of .ci/run took 56 minutes (3366 s), inside the plan's 75 minutes.
-The frame at ff_cold is the critical path. The machine's speed class was not
-measured apart from these runs. Its frame at tt takes about 7 s of CPU a clock
-cycle, close to the 6 to 10 s that the plan gives for the slower machine.
+The table gives the length of each bench's runs in run Q. The CPU and wall
+minutes were read from `ps` every 15 s for each ngspice process. Run Q shared
+the cores with development runs of the shrink bench (up to four processes)
+from its 27th to its 50th minute, and with the next clean-clone run from its
+53rd minute, so its wall minutes are somewhat long. signoff runs the corners
+and samples side by side on up to eight processes, and the whole of .ci/run
+took 64 minutes (3839 s), inside the plan's 75 minutes. Run O, of the revision
+before the shrink bench measured the capture point and the thresholds, took
+56 minutes (3366 s). The frame at ff_cold is the critical path. The machine's
+speed class was not measured apart from these runs. Its frame at tt takes
+about 7 s of CPU a clock cycle, close to the 6 to 10 s that the plan gives for
+the slower machine.
 
-| Bench | Runs in CI | CPU minutes a run, run O | Wall minutes a run, run O |
+| Bench | Runs in CI | CPU minutes a run, run Q | Wall minutes a run, run Q |
 |---|---|---|---|
-| frame (350 cycles) | 4 corners | 41.1 at tt, 48.0 at ff_cold, 31.4 at ss_hot, 37.6 at ss_cold | 47.3, 54.1, 37.6, 43.8 |
-| shrink | 4 corners, 8 samples | 2.2 to 3.9 a sample, 3.0 on average | 2.5 to 4.4 a sample |
-| startup | 4 corners | 1.2 to 1.4 | 1.0 to 1.5 |
-| supply | tt, three supplies side by side | 55.1 for the three | 19.9 |
-| power | tt, lock search then two windows side by side | 1.9, then 14.7 and 19.1 | 2.3, then 19.6 |
+| frame (350 cycles) | 4 corners | 40.5 at tt, 48.9 at ff_cold, 29.6 at ss_hot, 37.1 at ss_cold | 45.3, 56.3, 31.7, 41.2 |
+| shrink | 4 corners, 8 samples | 2.8 to 5.2 a sample, 3.6 on average | 2.5 to 7.2 a sample |
+| startup | 4 corners | 1.4 to 1.6 | 1.8 to 2.0 |
+| supply | tt, three supplies side by side | 59.0 for the three | 25.9 |
+| power | tt, lock search then two windows side by side | 2.1, then 15.7 and 19.8 | 2.6, then 24.3 |
 | shrink_line (DRC, LVS, extraction, one row) | 4 corners | 0.9 to 1.2 for the row | under 3 in all |
-| planted faults | startup at 4 corners, layout by LVS | 1.2 a corner | 1.3 |
+| planted faults | startup at 4 corners, layout by LVS | 1.3 to 1.5 a corner | 2.3 |
 
-Every bench keeps to the plan's CPU minutes except the slowest shrink samples,
-which take up to 3.9 minutes against 3.5. The shrink bench does not yet measure
-the latch thresholds and the capture point, which the plan books in those
-3.5 minutes.
+Every bench keeps to the plan's CPU minutes except the shrink samples, which
+take 3.6 minutes on average and up to 5.2 against 3.5.
 
 ## 4. Repository
 
