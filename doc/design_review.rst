@@ -207,9 +207,10 @@ The table gives each case that held, its fix and what covers it now.
      - breaks a row
      - The end flip-flop's clock is to get about half a setup time of kit-cell
        delay and Toff is to be shortened to match.
-     - The capture point is measured by the shrink bench at every corner and
-       sample. The added clock delay and the shorter Toff are not built yet,
-       listed in signoff/pending (capture_point).
+     - shrink bench, which measures the capture point at every corner and sample
+       against s1 - abs(delta). The end clock carries one inverter load of added
+       delay, and the launch clock the same, so that Toff keeps its width in
+       place of being shortened (doc/failures.rst, note 26).
    * - 3.4
      - From a preset 1 ns fast, lock needs about 256 cycles and the frame about 372.
      - breaks rows and CI

@@ -438,3 +438,20 @@ through $&, which prints six significant digits. In that sample the printed
 stop rounded down, so the decision time lay just after the run's end. The
 capture point's runs already ended 20 ps after their decision, and the copies'
 runs now do the same. Run P was stopped once the failure was found.
+
+26. Capture point beyond s1 - abs(delta) at slow process
+========================================================
+
+Once the shrink bench measured the capture point in every sample (run Q,
+clean-clone CI of 2026-12-23), it lay beyond s1 - |delta| in sample 5 at
+ss_hot (127 against 115.4 ps) and in samples 1 and 6 at ss_cold (113 against
+110.2 ps and 119 against 115.7 ps). The end clock's replica of the stop path
+leaves the capture point at about one setup time of sg13g2_dfrbp_1, which
+grows at slow process faster than the first stage's shrink. One sg13g2_inv_1
+input on end_clk now delays the end clock, and one on start_clk keeps the
+launch of the reference pulse in step, so that Toff moved by less than 1 ps.
+With nominal devices the capture point fell from 33 to 23 ps at ff_cold, from
+51 to 35 ps at tt, from 103 to 77 ps at ss_hot and from 111 to 87 ps at
+ss_cold (development runs of 2026-12-24). A buffer in place of the loads
+lowered it to -1 ps at ff_cold and was not taken. In run R every sample lay
+inside its bound, the closest 5.1 ps under it at ss_hot.

@@ -50,70 +50,75 @@ upper bits only the carries.
 
 ## 2. Results
 
-Run Q is `.ci/run` of commit 1abd08e on a clean clone with an empty HOME, on an
-8-core machine that gives its processor as AMD EPYC, started at 23:55 UTC on
-2026-12-23. Every figure below comes from the schematic with estimated wire
+Run R is `.ci/run` of commit c84910b on a clean clone with an empty HOME, on an
+8-core machine that gives its processor as AMD EPYC, started at 00:48 UTC on
+2026-12-24. Every figure below comes from the schematic with estimated wire
 loads. The drawn line passes its own sign-off (section 5) but is not yet in the
 column's benches. The table gives each row of the specification with its limit.
 
 | Row | Limit | tt | ff_cold | ss_hot | ss_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
-| lsb_ps (frame) | 140.4 to 171.6 | 154.12 | 152.74 | no lock | no lock | Q | pending |
-| lock_cycles (frame) | 400 | 188.6 | 62.5 | no lock | no lock | Q | pending |
-| dither_ps (frame) | 50 | 35.47 | 156.45 | no lock | no lock | Q | pending |
-| step_ps (frame) | 20 | 36.34 | 71.72 | 45.27 | 41.06 | Q | pending |
-| interval_error_lsb (frame, tt) | 2 | 0.518 | | | | Q | met |
-| interval_error_lsb (frame) | 2 | 0.518 | 0.727 | 6.535 | 4.433 | Q | pending |
-| dnl_lsb (shrink, worst of 8) | 0.6 | 0.18 | 0.18 | 0.30 | 0.30 | Q | met |
-| inl_lsb (shrink, worst of 8) | 1 | 0.47 | 0.60 | 0.52 | 0.62 | Q | met |
-| settle_ns (startup) | 500 | 0 | 77.5 | 252.5 | 47.5 | Q | met |
-| code_move_lsb (supply) | 1 | 1 | | | | Q | met |
-| column_uw (power) | 500 | 359.29 | | | | Q | met |
-| dnl stretch | 0.3 | 0.18 | 0.18 | 0.3033 | 0.2975 | Q | printed, missed at ss_hot |
+| lsb_ps (frame) | 140.4 to 171.6 | 154.18 | 152.50 | no lock | no lock | R | pending |
+| lock_cycles (frame) | 400 | 188.6 | 58.5 | no lock | no lock | R | pending |
+| dither_ps (frame) | 50 | 37.90 | 126.33 | no lock | no lock | R | pending |
+| step_ps (frame) | 20 | 23.57 | 118.01 | 78.87 | 48.34 | R | pending |
+| interval_error_lsb (frame, tt) | 2 | 0.518 | | | | R | met |
+| interval_error_lsb (frame) | 2 | 0.518 | 0.445 | 6.535 | 4.429 | R | pending |
+| dnl_lsb (shrink, worst of 8) | 0.6 | 0.24 | 0.32 | 0.30 | 0.29 | R | met |
+| inl_lsb (shrink, worst of 8) | 1 | 0.46 | 0.51 | 0.57 | 0.58 | R | met |
+| settle_ns (startup) | 500 | 0 | 77.5 | 252.5 | 47.5 | R | met |
+| code_move_lsb (supply) | 1 | 0 | | | | R | met |
+| column_uw (power) | 500 | 371.15 | | | | R | met |
+| dnl stretch | 0.3 | 0.24 | 0.32 | 0.30 | 0.29 | R | printed, missed at ff_cold (0.320) |
 
-The frame also prints the line at the preset release (5.61 ns at tt, 4.94 ns at
-ff_cold, 6.94 ns at ss_cold and beyond 10.6 ns at ss_hot) and the idle shift,
+The frame also prints the line at the preset release (5.60 ns at tt, 4.85 ns at
+ff_cold, 6.93 ns at ss_cold and beyond 10.6 ns at ss_hot) and the idle shift,
 the change from the last probe before a conversion to the first reference after
-it (18.3 ps at tt, 81.2 ps at ff_cold, 42.8 ps at ss_hot and 50.9 ps at ss_cold
+it (8.9 ps at tt, 147.2 ps at ff_cold, 35.3 ps at ss_hot and 10.3 ps at ss_cold
 against a budget of 15 ps). An up correction moves the loop node by +0.2595 mV
-and a down correction by -0.2194 mV at tt (+0.3259 and -0.2993 mV at ff_cold).
-The frame and supply figures are the same as in runs J and O, the previous
-clean-clone runs, because none of their circuits or benches changed.
+and a down correction by -0.2193 mV at tt (+0.3264 and -0.2991 mV at ff_cold).
+The frame's figures moved from run Q with the capture point's fix in
+interval_gen, most at ff_cold, where they carry the integration error of
+doc/failures.rst, note 22 (step 71.72 to 118.01 ps, dither 156.45 to 126.33 ps,
+idle shift 81.2 to 147.2 ps).
 
-The shrink bench now measures, in the same ngspice session and mismatch draw
-as the tap widths, the capture point of the end flip-flop and the set
-threshold of each latch, and counts both in the code widths of dnl_lsb and
-inl_lsb. The capture point is found by bisecting the stop's lead on a clock
-edge to 2 ps. The thresholds are estimates, taken on copies of the 32 latches,
-each behind a drive stage of its own in the same draw, and not on the line's
-own latches. The table gives the spread over the eight samples of each corner
-in run Q, with s1 - |delta|, the highest capture point that leaves the
-boundary code whole.
+The shrink bench measures, in the same ngspice session and mismatch draw as the
+tap widths, the capture point of the end flip-flop and the set threshold of each
+latch, and counts both in the code widths of dnl_lsb and inl_lsb. The capture
+point is found by bisecting the stop's lead on a clock edge to 2 ps. The
+thresholds are estimates, taken on copies of the 32 latches, each behind a drive
+stage of its own in the same draw, and not on the line's own latches. The table
+gives the spread over the eight samples of each corner in run R, with
+s1 - |delta|, the highest capture point that leaves the boundary code whole.
 
 | Figure | tt | ff_cold | ss_hot | ss_cold |
 |---|---|---|---|---|
-| capture point (ps) | 41 to 63 | 27 to 39 | 83 to 127 | 89 to 135 |
-| s1 - abs(delta) (ps) | 103.8 to 137.0 | 90.9 to 110.4 | 106.1 to 138.3 | 104.5 to 141.1 |
-| latch threshold sigma (ps) | 5.39 to 6.67 | 3.59 to 4.63 | 8.27 to 10.10 | 8.24 to 10.32 |
-| delta (ps) | -37.08 to -9.13 | -39.76 to -23.20 | -29.00 to 21.52 | -25.72 to 40.36 |
+| capture point (ps) | 25 to 45 | 17 to 27 | 59 to 97 | 67 to 105 |
+| s1 - abs(delta) (ps) | 88.8 to 127.3 | 74.6 to 122.8 | 98.1 to 153.6 | 109.1 to 170.2 |
+| latch threshold sigma (ps) | 5.35 to 6.79 | 3.75 to 4.75 | 8.08 to 9.96 | 8.36 to 10.21 |
+| delta (ps) | -51.28 to -23.39 | -57.38 to -19.58 | -45.56 to 11.40 | -39.51 to 31.12 |
 
-The capture point lies beyond s1 - |delta| in sample 5 at ss_hot and samples 1
-and 6 at ss_cold, and the threshold spread is over its 8 ps budget at both slow
-corners. Both stay in signoff/pending.
+The capture point lies between 0 and s1 - |delta| in every sample, 5.1 ps under
+its bound in the closest one (ss_hot). In run Q, before the end clock carried
+its extra load, it lay beyond the bound in one sample at ss_hot and two at
+ss_cold (doc/failures.rst, note 26). The two devices added to interval_gen
+change every sample's draw, so the samples of runs Q and R differ, and delta
+spans more in run R. The threshold spread is over its 8 ps budget at both slow
+corners, and delta over its 23 ps budget at every corner. Both stay in
+signoff/pending.
 
 The power bench runs the 2 us frame as two windows side by side, both from the
 lock voltage: the first microsecond with the conversion, and 500 ns of
 calibration alone, which stands for the second microsecond because calibration
 in lock is stationary (doc/failures.rst, note 23). The analog column takes
-220.41 uW in the conversion window and 289.67 uW in the calibration window, and
-tdc_control 127.0 and 81.5 uW from OpenSTA, with the activity that the
-gate-level control dumped in each window. The frame's mean is 255.04 uW analog
-and 104.25 uW logic, 359.29 uW in all, under the plan's 400 uW at typical.
+222.40 uW in the conversion window and 309.50 uW in the calibration window, and
+tdc_control 127.0 and 83.4 uW from OpenSTA, with the activity that the
+gate-level control dumped in each window. The frame's mean is 265.95 uW analog
+and 105.20 uW logic, 371.15 uW in all, under the plan's 400 uW at typical.
 
-The supply bench gave codes 3841, 3841 and 3840 at 1.08, 1.2 and 1.32 V, with
-the stop 307, 255 and 221 ps after its clock edge and the line at 4.972, 4.957
-and 4.926 ns, so the move of one code meets the row's limit of 1 LSB with no
-margin. The start-up bench gives a vbias time constant of 0.64 ns at tt,
+The supply bench gave code 3841 at 1.08, 1.2 and 1.32 V, with the stop 307, 255
+and 221 ps after its clock edge and the line at 4.995, 4.951 and 4.956 ns, so
+the code does not move. In runs O and Q it moved by one at 1.32 V. The start-up bench gives a vbias time constant of 0.64 ns at tt,
 0.60 ns at ff_cold, 0.72 ns at ss_hot and 0.46 ns at ss_cold, inside the 1 ns
 budget, and the settled loop node held for 1.3 us droops by the equivalent of
 0.31 ps of line length at tt and at most 1.27 ps (ff_cold). The slow corners
@@ -146,31 +151,31 @@ Any other bench runs the same way (`make shrink`, `make startup`, `make supply`,
 no row names). `make crossings` runs the block benches at the crossings of the
 ranges (doc/crossings.rst), outside CI.
 
-The table gives the length of each bench's runs in run Q. The CPU and wall
-minutes were read from `ps` every 15 s for each ngspice process. Run Q shared
-the cores with development runs of the shrink bench (up to four processes)
-from its 27th to its 50th minute, and with the next clean-clone run from its
-53rd minute, so its wall minutes are somewhat long. signoff runs the corners
-and samples side by side on up to eight processes, and the whole of .ci/run
-took 64 minutes (3839 s), inside the plan's 75 minutes. Run O, of the revision
-before the shrink bench measured the capture point and the thresholds, took
-56 minutes (3366 s). The frame at ff_cold is the critical path. The machine's
-speed class was not measured apart from these runs. Its frame at tt takes
-about 7 s of CPU a clock cycle, close to the 6 to 10 s that the plan gives for
-the slower machine.
+The table gives the length of each bench's runs in run R. The CPU and wall
+minutes were read from `ps` every 15 s for each ngspice process. Run R shared
+the cores with the end of run Q (five processes) for its first 15 minutes, and
+with the crossings (six processes, doc/crossings.rst) for its last 4, so its
+wall minutes are somewhat long, and its CPU minutes were about 10% above run
+Q's for the same benches. signoff runs the corners and samples side by side on
+up to eight processes, and the whole of .ci/run took 68 minutes (4056 s),
+inside the plan's 75 minutes. Run Q took 64 minutes and run O, before the
+shrink bench measured the capture point and the thresholds, 56 minutes. The
+frame at ff_cold is the critical path. The machine's speed class was not
+measured apart from these runs. Its frame at tt takes about 7 s of CPU a clock
+cycle, close to the 6 to 10 s that the plan gives for the slower machine.
 
-| Bench | Runs in CI | CPU minutes a run, run Q | Wall minutes a run, run Q |
+| Bench | Runs in CI | CPU minutes a run, run R | Wall minutes a run, run R |
 |---|---|---|---|
-| frame (350 cycles) | 4 corners | 40.5 at tt, 48.9 at ff_cold, 29.6 at ss_hot, 37.1 at ss_cold | 45.3, 56.3, 31.7, 41.2 |
-| shrink | 4 corners, 8 samples | 2.8 to 5.2 a sample, 3.6 on average | 2.5 to 7.2 a sample |
-| startup | 4 corners | 1.4 to 1.6 | 1.8 to 2.0 |
-| supply | tt, three supplies side by side | 59.0 for the three | 25.9 |
-| power | tt, lock search then two windows side by side | 2.1, then 15.7 and 19.8 | 2.6, then 24.3 |
-| shrink_line (DRC, LVS, extraction, one row) | 4 corners | 0.9 to 1.2 for the row | under 3 in all |
-| planted faults | startup at 4 corners, layout by LVS | 1.3 to 1.5 a corner | 2.3 |
+| frame (350 cycles) | 4 corners | 44.4 at tt, 53.4 at ff_cold, 33.0 at ss_hot, 39.6 at ss_cold | 49.3, 58.6, 36.8, 44.2 |
+| shrink | 4 corners, 8 samples | 2.9 to 5.8 a sample, 4.1 on average | 3.1 to 6.5 a sample |
+| startup | 4 corners | 1.3 to 1.6 | 1.3 to 1.8 |
+| supply | tt, three supplies side by side | 63.0 for the three | 22.8 |
+| power | tt, lock search then two windows side by side | 2.2, then 16.3 and 23.4 | 2.3, then 24.2 |
+| shrink_line (DRC, LVS, extraction, one row) | 4 corners | 1.1 to 1.3 for the row | under 4 in all |
+| planted faults | startup at 4 corners, layout by LVS | 1.6 a corner | 2.0 |
 
 Every bench keeps to the plan's CPU minutes except the shrink samples, which
-take 3.6 minutes on average and up to 5.2 against 3.5.
+take 4.1 minutes on average and up to 5.8 against 3.5 (3.6 and 5.2 in run Q).
 
 ## 4. Repository
 
