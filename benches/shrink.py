@@ -591,6 +591,16 @@ def deck(header, netlist, root, vdd, period, settle, drive="vbias", low=LOCK_LOW
     return "\n".join(lines)
 
 
+def bracket(below, above, step, unbracketed, crossed, stopped):
+    """Checks that a search's runs below and above its point end a step apart, none crossed."""
+    if not below or not above:
+        raise MeasureError(unbracketed)
+    if max(below) > min(above):
+        raise MeasureError(crossed)
+    if min(above) - max(below) > 1.01 * step:
+        raise MeasureError(f"{stopped}, short of its step")
+
+
 def lock_point(found, vdd, low=LOCK_LOW, high=None, step=LOCK_STEP):
     """Lock voltage of a search log, once two neighbouring lattice points were run and disagree."""
     high = vdd if high is None else high
@@ -600,12 +610,8 @@ def lock_point(found, vdd, low=LOCK_LOW, high=None, step=LOCK_STEP):
         raise MeasureError("a lattice run has no latch reading")
     vanished = [point for point, state in zip(points, states) if state <= vdd / 2]
     survived = [point for point, state in zip(points, states) if state > vdd / 2]
-    if not vanished or not survived:
-        raise MeasureError(f"lock point not bracketed in {low} to {high} V")
-    if max(vanished) > min(survived):
-        raise MeasureError("latch 32 does not follow the bias monotonically")
-    if min(survived) - max(vanished) > 1.01 * step:
-        raise MeasureError(f"lock search stopped after {len(points)} lattice runs, short of its step")
+    bracket(vanished, survived, step, f"lock point not bracketed in {low} to {high} V",
+            "latch 32 does not follow the bias monotonically", f"lock search stopped after {len(points)} lattice runs")
     vlock = found["vlock"][0]
     # The deck prints six digits, so the ends of its cell agree to a few microvolts.
     if abs(vlock - (max(vanished) + min(survived)) / 2) > 5e-6:
@@ -621,12 +627,9 @@ def capture_point(found, vdd):
         raise MeasureError("a capture run has no reading of the pulse")
     taken = [lead for lead, level in zip(leads, levels) if level < vdd / 2]
     missed = [lead for lead, level in zip(leads, levels) if level >= vdd / 2]
-    if not taken or not missed:
-        raise MeasureError(f"capture point outside {CAPTURE_LOW * 1e12:g} to {CAPTURE_HIGH * 1e12:g} ps")
-    if max(missed) > min(taken):
-        raise MeasureError("the edge takes a stop and misses an earlier one")
-    if min(taken) - max(missed) > 1.01 * CAPTURE_STEP:
-        raise MeasureError(f"capture search stopped after {len(leads)} runs, short of its step")
+    bracket(missed, taken, CAPTURE_STEP,
+            f"capture point outside {CAPTURE_LOW * 1e12:g} to {CAPTURE_HIGH * 1e12:g} ps",
+            "the edge takes a stop and misses an earlier one", f"capture search stopped after {len(leads)} runs")
     return (min(taken) + max(missed)) / 2 * 1e12
 
 

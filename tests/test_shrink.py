@@ -175,6 +175,13 @@ def test_capture_and_copy_runs_keep_the_tolerance():
     assert later.count("tran 20p $&") == 3
 
 
+def test_decision_runs_end_after_their_decision():
+    text = control(shrink.deck("h.sp", "c.sp", "/root", 1.2, 5e-9, shrink.SETTLE))
+    for run, decision in (("cap_tran", "cap_decide"), ("copy_tran", "copy_decide")):
+        assert f"tran 20p $&{run}" in text
+        assert f"let {run} = {decision} + 20p" in text
+
+
 def test_every_latch_has_a_copy_of_its_own_kind():
     text = shrink.copy_deck("h.sp", "c.sp")
     copies = re.findall(r"^xcl\d+\s+.*\s(\w+)$", text, re.M)
