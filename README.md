@@ -69,7 +69,7 @@ column's benches. The table gives each row of the specification with its limit.
 | settle_ns (startup) | 500 | 0 | 77.5 | 252.5 | 47.5 | R | met |
 | code_move_lsb (supply) | 1 | 0 | | | | R | met |
 | column_uw (power) | 500 | 371.15 | | | | R | met |
-| dnl stretch | 0.3 | 0.24 | 0.32 | 0.30 | 0.29 | R | printed, missed at ff_cold (0.320) |
+| dnl stretch | 0.3 | 0.238 | 0.320 | 0.299 | 0.291 | R | printed, missed at ff_cold |
 
 The frame also prints the line at the preset release (5.60 ns at tt, 4.85 ns at
 ff_cold, 6.93 ns at ss_cold and beyond 10.6 ns at ss_hot) and the idle shift,
@@ -101,9 +101,10 @@ s1 - |delta|, the highest capture point that leaves the boundary code whole.
 The capture point lies between 0 and s1 - |delta| in every sample, 5.1 ps under
 its bound in the closest one (ss_hot). In run Q, before the end clock carried
 its extra load, it lay beyond the bound in one sample at ss_hot and two at
-ss_cold (doc/failures.rst, note 26). The two devices added to interval_gen
-change every sample's draw, so the samples of runs Q and R differ, and delta
-spans more in run R. The threshold spread is over its 8 ps budget at both slow
+ss_cold (doc/failures.rst, note 26). delta spans more in run R than in run Q
+(-57.38 to +31.12 ps against -39.76 to +40.36 ps), and whether the two devices
+added to interval_gen changed each sample's mismatch draw was not checked. The
+threshold spread is over its 8 ps budget at both slow
 corners, and delta over its 23 ps budget at every corner. Both stay in
 signoff/pending.
 
@@ -118,15 +119,15 @@ and 105.20 uW logic, 371.15 uW in all, under the plan's 400 uW at typical.
 
 The supply bench gave code 3841 at 1.08, 1.2 and 1.32 V, with the stop 307, 255
 and 221 ps after its clock edge and the line at 4.995, 4.951 and 4.956 ns, so
-the code does not move. In runs O and Q it moved by one at 1.32 V. The start-up bench gives a vbias time constant of 0.64 ns at tt,
-0.60 ns at ff_cold, 0.72 ns at ss_hot and 0.46 ns at ss_cold, inside the 1 ns
-budget, and the settled loop node held for 1.3 us droops by the equivalent of
-0.31 ps of line length at tt and at most 1.27 ps (ff_cold). The slow corners
-still do not lock, because the replica preset sits 54 to 57 mV below the lock
-voltage there (doc/failures.rst, notes 15, 19 and 20). The reasons for each
-unmet row are in signoff/pending, and the design failures met on the way are in
-doc/failures.rst. The crossings of the ranges that the corners leave out are in
-doc/crossings.rst.
+the code does not move. In runs O and Q it moved by one at 1.32 V. The start-up
+bench gives a vbias time constant of 0.64 ns at tt, 0.60 ns at ff_cold, 0.72 ns
+at ss_hot and 0.46 ns at ss_cold, inside the 1 ns budget, and the settled loop
+node held for 1.3 us droops by the equivalent of 0.31 ps of line length at tt
+and at most 1.27 ps (ff_cold). The slow corners still do not lock, because the
+replica preset sits 54 to 57 mV below the lock voltage there (doc/failures.rst,
+notes 15, 19 and 20). The reasons for each unmet row are in signoff/pending, and
+the design failures met on the way are in doc/failures.rst. The crossings of the
+ranges that the corners leave out are in doc/crossings.rst.
 
 ## 3. Sign-off
 
