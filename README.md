@@ -160,7 +160,10 @@ wall minutes are somewhat long, and its CPU minutes were about 10% above run
 Q's for the same benches. signoff runs the corners and samples side by side on
 up to eight processes, and the whole of .ci/run took 68 minutes (4056 s),
 inside the plan's 75 minutes. Run Q took 64 minutes and run O, before the
-shrink bench measured the capture point and the thresholds, 56 minutes. The
+shrink bench measured the capture point and the thresholds, 56 minutes. Run S,
+of commit 60bea21, which changes only how the shrink bench checks its searches,
+ran alone on the machine, took 63 minutes (3802 s) and gave the same figures in
+its report. The
 frame at ff_cold is the critical path. The machine's speed class was not
 measured apart from these runs. Its frame at tt takes about 7 s of CPU a clock
 cycle, close to the 6 to 10 s that the plan gives for the slower machine.
