@@ -152,34 +152,31 @@ Any other bench runs the same way (`make shrink`, `make startup`, `make supply`,
 no row names). `make crossings` runs the block benches at the crossings of the
 ranges (doc/crossings.rst), outside CI.
 
-The table gives the length of each bench's runs in run R. The CPU and wall
-minutes were read from `ps` every 15 s for each ngspice process. Run R shared
-the cores with the end of run Q (five processes) for its first 15 minutes, and
-with the crossings (six processes, doc/crossings.rst) for its last 4, so its
-wall minutes are somewhat long, and its CPU minutes were about 10% above run
-Q's for the same benches. signoff runs the corners and samples side by side on
-up to eight processes, and the whole of .ci/run took 68 minutes (4056 s),
-inside the plan's 75 minutes. Run Q took 64 minutes and run O, before the
-shrink bench measured the capture point and the thresholds, 56 minutes. Run S,
-of commit 60bea21, which changes only how the shrink bench checks its searches,
-ran alone on the machine, took 63 minutes (3802 s) and gave the same figures in
-its report. The
-frame at ff_cold is the critical path. The machine's speed class was not
-measured apart from these runs. Its frame at tt takes about 7 s of CPU a clock
-cycle, close to the 6 to 10 s that the plan gives for the slower machine.
+The table gives the length of each bench's runs in run S, `.ci/run` of commit
+60bea21 on a clean clone with an empty HOME, which ran alone on the machine
+from 02:00 UTC on 2026-12-24 and gave the same figures as run R in its report
+(60bea21 changes only how the shrink bench checks its searches). The CPU and
+wall minutes were read from `ps` every 15 s for each ngspice process. signoff
+runs the corners and samples side by side on up to eight processes, and the
+whole of .ci/run took 63 minutes (3802 s), inside the plan's 75 minutes. Run R
+took 68 minutes while it shared the cores, run Q 64 minutes and run O, before
+the shrink bench measured the capture point and the thresholds, 56 minutes.
+The frame at ff_cold is the critical path. The machine's speed class was not
+measured apart from these runs. Its frame at tt takes about 7.6 s of CPU a
+clock cycle, close to the 6 to 10 s that the plan gives for the slower machine.
 
-| Bench | Runs in CI | CPU minutes a run, run R | Wall minutes a run, run R |
+| Bench | Runs in CI | CPU minutes a run, run S | Wall minutes a run, run S |
 |---|---|---|---|
-| frame (350 cycles) | 4 corners | 44.4 at tt, 53.4 at ff_cold, 33.0 at ss_hot, 39.6 at ss_cold | 49.3, 58.6, 36.8, 44.2 |
-| shrink | 4 corners, 8 samples | 2.9 to 5.8 a sample, 4.1 on average | 3.1 to 6.5 a sample |
-| startup | 4 corners | 1.3 to 1.6 | 1.3 to 1.8 |
-| supply | tt, three supplies side by side | 63.0 for the three | 22.8 |
-| power | tt, lock search then two windows side by side | 2.2, then 16.3 and 23.4 | 2.3, then 24.2 |
-| shrink_line (DRC, LVS, extraction, one row) | 4 corners | 1.1 to 1.3 for the row | under 4 in all |
-| planted faults | startup at 4 corners, layout by LVS | 1.6 a corner | 2.0 |
+| frame (350 cycles) | 4 corners | 44.5 at tt, 52.3 at ff_cold, 34.1 at ss_hot, 40.4 at ss_cold | 45.6, 53.7, 35.0, 41.6 |
+| shrink | 4 corners, 8 samples | 2.9 to 5.3 a sample, 4.2 on average | 2.8 to 5.4 a sample |
+| startup | 4 corners | 1.1 to 1.6 | 1.0 to 1.8 |
+| supply | tt, three supplies side by side | 58.9 for the three | 20.7 |
+| power | tt, lock search then two windows side by side | 1.9, then 14.5 and 22.2 | 2.0, then 22.2 |
+| shrink_line (DRC, LVS, extraction, one row) | 4 corners | 1.0 to 1.2 for the row | under 3 in all |
+| planted faults | startup at 4 corners, layout by LVS | 1.6 a corner | 1.9 |
 
 Every bench keeps to the plan's CPU minutes except the shrink samples, which
-take 4.1 minutes on average and up to 5.8 against 3.5 (3.6 and 5.2 in run Q).
+take 4.2 minutes on average and up to 5.3 against 3.5.
 
 ## 4. Repository
 
