@@ -3,7 +3,10 @@
 # ----------------------------------------------------------------------------
 # Use from the project root: make -f layout/layout.mk layout
 
-PDK_ROOT   ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
+
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT     := build/layout

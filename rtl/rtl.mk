@@ -3,12 +3,16 @@
 # ----------------------------------------------------------------------------
 # Use from the project root: make -f rtl/rtl.mk tb
 
-PDK_ROOT   ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
+
 CELL_DIR   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELLS      := $(CELL_DIR)/sg13g2_stdcell.v $(CELL_DIR)/sg13g2_udp.v
 BUILD      := build/rtl
 IVERILOG   := iverilog -g2012 -gno-specify
 RTL        := rtl/tdc_control.sv
+LINE_MODEL := model/shrink_line_model.sv
 
 # The kit's cell models carry specify paths that Icarus cannot time. Its
 # "sorry: ifnone" notes are dropped from the log, every other line is kept.
@@ -35,8 +39,8 @@ $(BUILD)/tdc_control_synth.v: rtl/synth.tcl $(RTL)
 	@mkdir -p $(BUILD)
 	TMPDIR=/tmp yosys -q -l $(BUILD)/synth.log -c rtl/synth.tcl
 
-$(BUILD)/tdc_control_tb.vvp: tb/tdc_control_tb.sv $(RTL)
-	$(call compile,tdc_control_tb,tb/tdc_control_tb.sv $(RTL))
+$(BUILD)/tdc_control_tb.vvp: tb/tdc_control_tb.sv $(LINE_MODEL) $(RTL)
+	$(call compile,tdc_control_tb,tb/tdc_control_tb.sv $(LINE_MODEL) $(RTL))
 
 tb: $(BUILD)/tdc_control_tb.vvp
 	vvp -n $< | tee $(BUILD)/tdc_control_tb.out

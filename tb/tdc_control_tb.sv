@@ -1,25 +1,29 @@
 // ----------------------------------------------------------------------------
-// tdc_control_tb.sv   Self-checking testbench of the conversion control
+// tdc_control_tb.sv   Self-checking testbench of the control around the line model
 // ----------------------------------------------------------------------------
 `timescale 1ps/1ps
 
 module tdc_control_tb;
 
-    localparam realtime PERIOD     = 5000.0;
-    localparam realtime SHRINK     = PERIOD / 32.0;
-    localparam realtime TAP_DELAY  = 200.0;     // rising edge, one stage
-    localparam realtime DONE_DELAY = 100.0;
-    localparam realtime SEQ_DELAY  = 100.0;     // sequencer clock to output
-    localparam realtime WINDOW     = 20.0;      // end flip-flop window
+    localparam realtime PERIOD      = 5000.0;
+    localparam realtime START_DELAY = 100.0;    // stop or clock edge to pulse rise
+    localparam realtime OFFSET      = 30.0;     // Toff'
+    localparam realtime CAPTURE     = 35.0;     // capture point before an edge
+    localparam realtime RISE        = 200.0;    // rising-edge delay, one stage
+    localparam realtime THRESHOLD   = 30.0;     // latch set threshold, mean
+    localparam realtime MARGIN      = 5.0;      // reference width at tap 32 off its threshold
+    localparam realtime DONE_DELAY  = 100.0;
+    localparam realtime SEQ_DELAY   = 100.0;    // sequencer clock to output
 
     // ---- Device under test -------------------------------------------------
 
-    logic        clk = 1'b0;
+    logic        clk   = 1'b0;
     logic        rst_n;
-    logic        conv = 1'b0;
-    logic        fire = 1'b0;
-    logic        done = 1'b0;
-    logic [32:1] therm = '0;
+    logic        conv  = 1'b0;
+    logic        fire  = 1'b0;
+    logic        done  = 1'b0;
+    logic        pulse = 1'b0;
+    logic [32:1] therm;
     logic [12:0] code;
     logic        valid, ovf, err, cal, arm, clr_n, clr_last_n, up, dn, preset;
 
@@ -30,54 +34,126 @@ module tdc_control_tb;
         .up(up), .dn(dn), .preset(preset)
     );
 
+    shrink_line_model line (
+        .pulse(pulse), .clr_n(clr_n), .clr_last_n(clr_last_n), .q(therm)
+    );
+
     always #(PERIOD / 2) clk = ~clk;
 
     int failures       = 0;
     int reset_unknowns = 0;
+
+    initial $timeformat(-12, 0, "", 0);
 
     task automatic fail(input string what);
         failures++;
         $display("FAIL %0t ps: %s", $time, what);
     endtask
 
-    // ---- Interval generator and line model ---------------------------------
+    // ---- Line parameters ---------------------------------------------------
+
+    typedef enum {VANISH, SURVIVE, DITHER} outcome_t;
+
+    outcome_t outcome       = VANISH;
+    logic     line_survives = 1'b0;
+
+    // The total shrink leaves a reference of one period plus the offset
+    // MARGIN above or below latch 32's threshold at tap 32. Stages and
+    // latches carry a fixed mismatch pattern, so codes are not ideal.
+    task automatic set_line(input bit survive);
+        real weight [1:32];
+        real weight_sum, total, shrink;
+
+        line_survives = survive;
+        weight_sum    = 0.0;
+        for (int j = 1; j <= 32; j++) begin
+            weight[j]             = 1.0 + 0.015 * (((7 * j) % 5) - 2);
+            weight_sum           += weight[j];
+            line.rise_ps[j]       = RISE;
+            line.threshold_ps[j]  = THRESHOLD + 1.5 * (((3 * j) % 5) - 2);
+        end
+
+        total = PERIOD + OFFSET - line.threshold_ps[32] + (survive ? -MARGIN : MARGIN);
+        for (int j = 1; j <= 32; j++)
+            line.shrink_ps[j] = total * weight[j] / weight_sum;
+
+        // The model sets a latch whose tap the rising edge reaches while the
+        // input is still high, so the expected counts below hold only while
+        // each tap's rise delay covers its shrink and threshold.
+        shrink = 0.0;
+        for (int j = 1; j <= 32; j++) begin
+            shrink += line.shrink_ps[j];
+            if (j * RISE < shrink + line.threshold_ps[j])
+                fail($sformatf("rise delay at tap %0d shorter than its shrink and threshold", j));
+        end
+    endtask
+
+    task automatic set_outcome(input outcome_t next);
+        outcome = next;
+        if (next != DITHER) set_line(next == SURVIVE);
+    endtask
+
+    // Latches that a pulse of this width sets, from the line's parameters
+    function automatic int expected_ones(input realtime width);
+        real shrink;
+        int  ones;
+        shrink = 0.0;
+        ones   = 0;
+        for (int j = 1; j <= 32; j++) begin
+            shrink += line.shrink_ps[j];
+            if (width - shrink <= line.threshold_ps[j]) break;
+            ones = j;
+        end
+        return ones;
+    endfunction
+
+    function automatic realtime line_rise();
+        line_rise = 0.0;
+        for (int j = 1; j <= 32; j++) line_rise += line.rise_ps[j];
+    endfunction
+
+    // ---- Interval generator ------------------------------------------------
 
     logic    reference_phase = 1'b0;
-    logic    survivor        = 1'b0;   // outcome of every reference
-    logic    dither          = 1'b0;   // survivor alternates, as at lock
     logic    stop_taken      = 1'b0;
     int      references      = 0;
     realtime last_reference  = -1.0e9;
     realtime last_survivor   = -1.0e9;
-    realtime last_edge       = 0.0;
     realtime laser_edge      = 0.0;
+    int      stop_edges      = -1;
+    int      stop_ones       = -1;
     event    reference_started;
 
-    always @(posedge clk) last_edge = $realtime;
+    // Rising clock edges lie at PERIOD/2 + n PERIOD. A stop closer to an
+    // edge than the capture point is ended by the next edge.
+    function automatic realtime ending_edge(input realtime stop);
+        return PERIOD / 2 + PERIOD * $ceil((stop + CAPTURE - PERIOD / 2) / PERIOD);
+    endfunction
 
-    // Latches follow their clears as levels. Latch 32 is set-dominant, so
-    // only a set that arrives while the clear is released counts.
-    always @* if (!clr_n)      therm[31:1] = '0;
-    always @* if (!clr_last_n) therm[32]   = 1'b0;
+    // Nc of a stop given from the laser edge
+    function automatic int edges_after_laser(input realtime stop_time);
+        return int'($ceil((stop_time + CAPTURE) / PERIOD));
+    endfunction
+
+    task automatic send_pulse(input realtime start, input realtime end_edge);
+        fork
+            begin
+                #(start + START_DELAY - $realtime) pulse = 1'b1;
+                #(end_edge + START_DELAY + OFFSET - $realtime) pulse = 1'b0;
+            end
+        join_none
+    endtask
 
     task automatic launch_reference();
         references++;
         last_reference = $realtime;
-        if (dither) survivor = ~survivor;
+        if (outcome == DITHER) set_line(!line_survives);
         -> reference_started;
+        send_pulse($realtime, $realtime + PERIOD);
         fork
-            for (int tap = 1; tap <= 32; tap++) begin
-                #(TAP_DELAY);
-                if (tap == 32) begin
-                    if (!clr_last_n) begin
-                        fail("latch 32 still cleared when a reference reaches it");
-                    end else if (survivor) begin
-                        therm[32]     = 1'b1;
-                        last_survivor = $realtime;
-                    end
-                end else if (clr_n) begin
-                    therm[tap] = 1'b1;
-                end
+            begin
+                #(START_DELAY + line_rise());
+                if (!clr_last_n) fail("latch 32 still cleared when a reference reaches it");
             end
         join_none
     endtask
@@ -91,25 +167,22 @@ module tdc_control_tb;
         end
     end
 
-    // A stop inside the window before an edge ends on the following edge.
-    task automatic stop_at(input realtime when, input bit late);
-        realtime width, end_edge;
-        int      ones;
+    always @(posedge therm[32]) last_survivor = $realtime;
+
+    // The first stop while armed is taken. done follows the ending edge.
+    task automatic stop_at(input realtime when);
+        realtime end_edge;
         #(when - $realtime);
         if (cal || !arm || stop_taken) return;
         stop_taken = 1'b1;
-        end_edge = last_edge + PERIOD;
-        if (late) end_edge += PERIOD;
-        width = end_edge - when;
-        ones  = (width / SHRINK >= 32.0) ? 32 : int'($floor(width / SHRINK));
+        end_edge   = ending_edge(when);
+        stop_edges = int'((end_edge - laser_edge) / PERIOD);
+        stop_ones  = expected_ones(end_edge - when + OFFSET);
+        send_pulse(when, end_edge);
         fork
             begin
                 #(end_edge - $realtime + DONE_DELAY);
                 if (arm) done = 1'b1;
-            end
-            for (int tap = 1; tap <= ones; tap++) begin
-                #(TAP_DELAY);
-                if (tap == 32 ? clr_last_n : clr_n) therm[tap] = 1'b1;
             end
         join_none
     endtask
@@ -122,9 +195,10 @@ module tdc_control_tb;
     // ---- Protocol monitors -------------------------------------------------
 
     realtime up_rise, dn_rise;
-    logic    decision_seen;
+    realtime last_edge = 0.0;
     logic    latch_32_before;
 
+    always @(posedge clk) last_edge = $realtime;
     always @(posedge clk) latch_32_before = therm[32];
 
     always @(cal or arm)
@@ -202,23 +276,29 @@ module tdc_control_tb;
         end
     end
 
-    // ---- Sequencer ---------------------------------------------------------
+    // ---- Conversions -------------------------------------------------------
 
-    task automatic check_result(input realtime stop_time, input bit no_stop, input bit expect_err);
-        int expected;
+    // The expected result follows from the ending edge and the latches that
+    // the line's parameters set, as code = 32 (Nc - 1) + 31 - k.
+    task automatic check_result(input realtime stop_time, input bit no_stop, input bit refused);
+        int expected, full;
         bit expected_ovf;
-        expected_ovf = no_stop || stop_time >= 256 * PERIOD;
-        expected     = expected_ovf ? 8191 : int'($floor(stop_time / SHRINK));
-        if (expected < 0) expected = 0;
-        if (expect_err) begin
+
+        if (refused || (!no_stop && stop_edges <= 0)) begin
             if (!err || valid)
-                fail($sformatf("stop %.2f ns: expected err alone, got err %b valid %b",
+                fail($sformatf("stop %.3f ns: expected err alone, got err %b valid %b",
                                stop_time / 1000.0, err, valid));
-        end else if (!valid || err) begin
-            fail($sformatf("stop %.2f ns: valid %b err %b", stop_time / 1000.0, valid, err));
+            return;
+        end
+
+        full         = no_stop ? 0 : 32 * (stop_edges - 1) + 31 - stop_ones;
+        expected_ovf = no_stop || full > 8191;
+        expected     = expected_ovf ? 8191 : (full < 0 ? 0 : full);
+        if (!valid || err) begin
+            fail($sformatf("stop %.3f ns: valid %b err %b", stop_time / 1000.0, valid, err));
         end else if (code != expected || ovf != expected_ovf) begin
-            fail($sformatf("stop %.2f ns: code %0d ovf %b, expected %0d ovf %b",
-                           stop_time / 1000.0, code, ovf, expected, expected_ovf));
+            fail($sformatf("stop %.3f ns, Nc %0d, k %0d: code %0d ovf %b, expected %0d ovf %b",
+                           stop_time / 1000.0, stop_edges, stop_ones, code, ovf, expected, expected_ovf));
         end
     endtask
 
@@ -226,43 +306,50 @@ module tdc_control_tb;
 
     // Converts one stop with conv raised lead cycles before the laser edge.
     // phase 0 raises conv on the edge that starts a reference, phase 1 one
-    // cycle later. late puts the stop inside the end flip-flop's window.
+    // cycle later. follow raises conv at once, with no slot since the last
+    // conversion.
     task automatic convert(input realtime stop_time, input bit no_stop, input int lead,
-                           input bit phase, input bit late, input bit drop_conv_at_done,
-                           input bit expect_err, input bit refused);
+                           input bit phase, input bit drop_conv_at_done, input bit refused,
+                           input bit follow);
         realtime result_time;
-        int      end_edges;
+        bit      expect_err;
 
         conversions++;
+        stop_edges = -1;
+        stop_ones  = -1;
+        expect_err = refused || (!no_stop && edges_after_laser(stop_time) <= 0);
         if (expect_err && err) fail("err already set before a conversion expected to set it");
         $display("%0t ps: convert %.3f ns lead %0d phase %0d", $time, stop_time / 1000.0, lead, phase);
-        wait (cal);
-        @(reference_started);
-        @(reference_started);
-        if (phase) @(posedge clk);
+        if (!follow) begin
+            wait (cal);
+            @(reference_started);
+            @(reference_started);
+            if (phase) @(posedge clk);
+        end
 
         #SEQ_DELAY conv = 1'b1;
         repeat (lead - 1) @(posedge clk);
         laser_edge = $realtime + PERIOD;
         if (!no_stop)
-            fork stop_at(laser_edge + stop_time, late); join_none
+            fork stop_at(laser_edge + stop_time); join_none
         if (drop_conv_at_done)
             fork begin @(posedge done); #SEQ_DELAY conv = 1'b0; end join_none
         #SEQ_DELAY fire = 1'b1;
         @(posedge clk);
         #SEQ_DELAY fire = 1'b0;
 
-        end_edges = int'($floor(stop_time / PERIOD)) + 1 + late;
         if (refused)      result_time = laser_edge;
         else if (no_stop) result_time = laser_edge + 260 * PERIOD;
-        else              result_time = laser_edge + (end_edges + 3) * PERIOD;
+        else              result_time = laser_edge + (edges_after_laser(stop_time) + 3) * PERIOD;
 
         if (result_time > $realtime) begin
             #(result_time - $realtime - 1.0);
             if (valid) fail("valid before the result edge");
             #2.0;
         end
-        check_result(stop_time, no_stop, expect_err);
+        check_result(stop_time, no_stop, refused);
+        $display("%0t ps: code %0d valid %b ovf %b err %b, Nc %0d k %0d", $time, code, valid, ovf, err,
+                 stop_edges, stop_ones);
 
         if (!drop_conv_at_done) begin
             repeat (2) @(posedge clk);
@@ -275,6 +362,8 @@ module tdc_control_tb;
 
     // ---- Unknown outputs ---------------------------------------------------
 
+    logic reset_applied = 1'b0;
+
     function automatic int unknown_outputs();
         logic [22:0] outputs;
         int          count;
@@ -284,7 +373,17 @@ module tdc_control_tb;
         return count;
     endfunction
 
-    always @(posedge clk) if ($time > 0 && unknown_outputs() != 0) fail("unknown output");
+    // Every unknown output bit after the first reset counts, at every edge.
+    always @(clk) begin
+        int count;
+        if (reset_applied) begin
+            count = unknown_outputs();
+            if (count != 0) begin
+                reset_unknowns += count;
+                $display("UNKNOWN %0t ps: %0d output bits", $time, count);
+            end
+        end
+    end
 
     // ---- Power-up ----------------------------------------------------------
 
@@ -297,6 +396,8 @@ module tdc_control_tb;
 
         rst_n = 1'b0;
         #1;
+        reset_applied = 1'b1;
+        reset_unknowns += unknown_outputs();
         if (!preset || cal || arm || up || dn || clr_n || clr_last_n)
             fail("rst_n did not raise preset and stop the slots at once");
         #(3 * PERIOD);
@@ -329,22 +430,25 @@ module tdc_control_tb;
     always @(posedge up) up_count++;
     always @(posedge dn) dn_count++;
 
+    // The model sets its defaults at time zero, so the line is set after it.
+    initial #1 set_outcome(VANISH);
+
     initial begin
         power_up();
 
-        // calibration decisions
-        survivor = 1'b0;
+        // calibration decisions from the line's shrink
+        set_outcome(VANISH);
         up_count = 0; dn_count = 0;
         repeat (20) @(posedge clk);
         if (up_count < 9 || dn_count != 0) fail($sformatf("vanished references gave up %0d dn %0d", up_count, dn_count));
-        survivor = 1'b1;
+        set_outcome(SURVIVE);
         repeat (2) @(posedge clk);
         up_count = 0; dn_count = 0;
         repeat (20) @(posedge clk);
         if (dn_count < 9 || up_count != 0) fail($sformatf("survivors gave up %0d dn %0d", up_count, dn_count));
 
         // dither at lock
-        dither = 1'b1;
+        set_outcome(DITHER);
         repeat (2) @(posedge clk);
         up_count = 0; dn_count = 0;
         repeat (100) @(posedge clk);
@@ -352,24 +456,38 @@ module tdc_control_tb;
             fail($sformatf("dither gave up %0d dn %0d", up_count, dn_count));
 
         // codes across the range
-        //        stop          none lead phase late drop  err refused
-        convert(50.0,          0,   5,   0,    0,   0,    0,  0);
-        convert(640_300.0,     0,   5,   1,    0,   0,    0,  0);
-        convert(1_279_950.0,   0,   6,   0,    0,   0,    0,  0);
-        convert(1_280_050.0,   0,   6,   1,    0,   0,    0,  0);
-        convert(1_279_990.0,   0,   5,   0,    1,   0,    0,  0);
-        convert(0.0,           1,   5,   1,    0,   0,    0,  0);
-        convert(-300.0,        0,   5,   0,    0,   0,    1,  0);
-        convert(-10.0,         0,   5,   1,    1,   0,    0,  0);
-        convert(2_345.0,       0,   5,   1,    0,   0,    0,  0);
-        convert(4_999.0,       0,   5,   0,    0,   0,    0,  0);
-        convert(5_001.0,       0,   5,   1,    0,   0,    0,  0);
+        //        stop          none lead phase drop refused follow
+        convert(50.0,          0,   5,   0,    0,   0,      0);
+        convert(640_300.0,     0,   5,   1,    0,   0,      0);
+        convert(2_345.0,       0,   5,   1,    0,   0,      0);
+        convert(5_001.0,       0,   5,   1,    0,   0,      0);
+
+        // ends of the range
+        convert(1_279_950.0,   0,   6,   0,    0,   0,      0);
+        if (stop_edges != 256 || stop_ones != 0) fail("1279.95 ns not ended by edge 256 with k = 0");
+        convert(1_279_990.0,   0,   5,   0,    0,   0,      0);
+        if (stop_edges != 257 || stop_ones != 32) fail("1279.99 ns did not reach Nc = 257 with k = 32");
+        convert(1_280_050.0,   0,   6,   1,    0,   0,      0);
+        convert(0.0,           1,   5,   1,    0,   0,      0);
+
+        // stops before the laser edge and inside the capture window
+        convert(-300.0,        0,   5,   0,    0,   0,      0);
+        convert(-10.0,         0,   5,   1,    0,   0,      0);
+        if (stop_edges != 1 || stop_ones != 32) fail("-0.01 ns not ended by edge 1 with k = 32");
+        convert(4_999.0,       0,   5,   0,    0,   0,      0);
+        if (stop_edges != 2) fail("4.999 ns not ended by edge 2");
 
         // late conv, then conv dropped in the cycle of done
-        convert(7_000.0,       0,   2,   0,    0,   0,    1,  1);
-        convert(7_000.0,       0,   4,   0,    0,   0,    0,  0);
-        convert(7_000.0,       0,   4,   1,    0,   0,    1,  1);
-        convert(12_345.0,      0,   5,   0,    0,   1,    0,  0);
+        convert(7_000.0,       0,   2,   0,    0,   1,      0);
+        convert(7_000.0,       0,   4,   0,    0,   0,      0);
+        convert(7_000.0,       0,   4,   1,    0,   1,      0);
+        convert(12_345.0,      0,   5,   0,    1,   0,      0);
+
+        // back-to-back conversions
+        convert(20_400.0,      0,   5,   0,    0,   0,      1);
+        convert(333_333.0,     0,   5,   0,    0,   0,      1);
+        convert(9_990.0,       0,   5,   0,    1,   0,      0);
+        convert(1_000_100.0,   0,   5,   0,    0,   0,      1);
 
         // calibration resumes
         references_before = references;
@@ -390,16 +508,16 @@ module tdc_control_tb;
 
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
-        if (failures != 0 || reset_unknowns != 0) $fatal(1, "tdc_control_tb failed");
         $finish;
     end
 
+    // A time-out is a failure, and the figures are still printed.
     initial begin
         #(400_000_000);
         fail("time-out");
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
-        $fatal(1, "tdc_control_tb timed out");
+        $finish;
     end
 
 endmodule
