@@ -5,12 +5,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/crossings.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all test pytest signoff frame shrink startup supply power capture crossings
+.PHONY: all test pytest signoff frame shrink startup supply power capture logic crossings
 
 all: rtl layout
 
 include rtl/rtl.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # Sign-off of every configuration
 test: rtl pytest tb signoff
@@ -31,7 +32,7 @@ signoff: rtl layout
 	exit $$status
 
 # One bench at one corner
-frame shrink startup supply power capture: rtl
+frame shrink startup supply power capture logic: rtl
 	signoff sim signoff/radarcolumn.toml $@ --corner $(CORNER)
 
 # Crossings of the specification's ranges, outside CI (doc/crossings.rst)

@@ -194,6 +194,28 @@ module tdc_control_tb;
 
     // ---- Protocol monitors -------------------------------------------------
 
+    // The flow times the thermometer and the clr_n mask into the output
+    // register over two cycles. Hold that assumption: at every result load
+    // both must have been steady since 2.5 ns after the edge two before it.
+    localparam realtime READ_SETTLE = 2 * PERIOD - 2500.0;
+    realtime read_inputs_changed = 0.0;
+
+    always @(therm or clr_n) read_inputs_changed = $realtime;
+
+    // The load is sampled half a cycle ahead, clear of the edge's own updates.
+    logic read_load_next = 1'b0;
+    int   read_loads     = 0;
+
+    always @(negedge clk) read_load_next = dut.result_load && dut.state == dut.READ;
+
+    always @(posedge clk)
+        if (read_load_next) begin
+            read_loads++;
+            if ($realtime - read_inputs_changed < READ_SETTLE)
+                fail($sformatf("thermometer or clr_n moved %.0f ps before a result load",
+                               $realtime - read_inputs_changed));
+        end
+
     realtime up_rise, dn_rise;
     realtime last_edge = 0.0;
     logic    latch_32_before;
@@ -505,6 +527,7 @@ module tdc_control_tb;
         if (probes != conversions + 1)
             fail($sformatf("%0d probes for %0d conversions", probes, conversions + 1));
         if (cleared_survivors == 0) fail("no probe set latch 32 before a conversion");
+        if (read_loads == 0) fail("no result load was checked for a settled thermometer");
 
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
