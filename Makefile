@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/crossings.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all test pytest signoff frame shrink startup supply power capture logic crossings
+.PHONY: all test pytest signoff frame shrink startup supply power capture logic agree model crossings
 
 all: rtl layout
 
@@ -32,7 +32,7 @@ signoff: rtl layout
 	exit $$status
 
 # One bench at one corner
-frame shrink startup supply power capture logic: rtl
+frame shrink startup supply power capture logic agree model: rtl
 	signoff sim signoff/radarcolumn.toml $@ --corner $(CORNER)
 
 # Crossings of the specification's ranges, outside CI (doc/crossings.rst)

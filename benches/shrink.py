@@ -693,10 +693,16 @@ def main():
 
     # linearity
     try:
-        dnl, inl = dnl_inl(fine_code_widths(shrinks, delta, thresholds, capture))
+        code_widths = fine_code_widths(shrinks, delta, thresholds, capture)
+        dnl, inl = dnl_inl(code_widths)
     except MeasureError as error:
         print(f"shrink: {error}", file=sys.stderr)
         return 1
+
+    # per-code table for the datasheet's plot (doc/plots.py)
+    rows = ["# k width_ps dnl_lsb inl_lsb_at_upper_transition"]
+    rows += [f"{k} {width:.3f} {dnl[k]:.5f} {inl[k + 1]:.5f}" for k, width in enumerate(code_widths)]
+    (folder / "code_widths.txt").write_text("\n".join(rows) + "\n")
 
     # latch polarity
     therm_ok = 1

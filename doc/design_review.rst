@@ -225,3 +225,67 @@ The table gives each case that held, its fix and what covers it now.
        node held by .ic, the frame is capped at 350 cycles, and the budget is 75
        minutes on 8 cores of the slower machine.
      - the README's table of run times
+
+5. Review of the second revision
+================================
+
+The preset servo, the resized stage, the integration budget and the
+verification plan that answer the second column's runs were read by one
+reviewer who had no part in them, by hand calculation. The five findings were
+checked against the plan's numbers, and the plan was fixed for each. None of
+the fixes is built yet, so no bench covers them so far, and each stays open in
+signoff/pending (preset_window, loop_node_range, the lock and step rows, and the
+parts preset_servo and integration_setting). The table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 4.1
+     - The servo cancels the follower's Vgs, so the preset follows the replica's
+       current alone, which bias_ref holds nearly constant over the supply. The
+       resized stage locked at 0.29, 0.30 and 0.32 V at 1.08, 1.2 and 1.32 V, so the
+       supply alone moves the release by 0.45 to 0.75 ns either way.
+     - breaks the preset window, lock and frame length
+     - Part of the preset current comes through a kit resistor from vdd. The preset
+       bench runs the line open-loop at the servo's level at vdd_low, vdd and
+       vdd_high. The window is 0.6 ns.
+     - not yet built; the preset bench's line length at the three supplies, and
+       acquire's lock row at every corner
+   * - 4.2
+     - With lock near cycle 190 to 235 in a 300-cycle frame, only 13 to 36
+       references are left for dither, and the bench withholds dither and lsb.
+     - breaks rows at a fast-preset corner
+     - Acquisition and conversion become separate benches: acquire from power-up to
+       10 slots after lock, and frame from the lock voltage by .ic.
+     - not yet built; acquire's lock row, and the frame's dither, lsb and function
+       rows at every corner
+   * - 4.3
+     - A step is the difference of two references, so 3 ps rms of integration error
+       on each prints a true 12 ps step near 20 to 23 ps.
+     - breaks the step row on numerical noise
+     - Integration error within 1 ps rms, the step at lock 9 to 12 ps and the largest
+       acquisition step 16 ps, in short runs at that setting.
+     - not yet built; the failure note of every setting tried, and the steps bench at
+       every corner
+   * - 4.4
+     - The accurate setting doubles a block deck's cost at ff_cold, so a 300-cycle
+       frame there costs 90 CPU minutes and the table about 670.
+     - breaks the CI budget
+     - acquire keeps the cheaper setting, steps and frame are short runs from known
+       loop-node voltages, every bench is booked at ff_cold's cost, and the budget
+       is 85 minutes and 650 CPU minutes on 8 cores of the slower machine.
+     - the README's table of run times
+   * - 4.5
+     - Broken at vpre, the servo's loop shows about -20 degrees of margin on a loop
+       whose real margin is about 80 degrees, because the amplifier's output then
+       sees only its own 20 fF.
+     - judges the wrong loop
+     - The loop is broken between vbias and the amplifier's input gate, and the bench
+       prints the unity-gain frequency beside the margin.
+     - not yet built; the preset bench's phase margin at every corner and supply end

@@ -455,3 +455,39 @@ With nominal devices the capture point fell from 33 to 23 ps at ff_cold, from
 ss_cold (development runs of 2026-12-24). A buffer in place of the loads
 lowered it to -1 ps at ff_cold and was not taken. In run R every sample lay
 inside its bound, the closest 5.1 ps under it at ss_hot.
+
+27. Thermometer read over setup at the slow corner
+==================================================
+
+In the first run of the stock flow on tdc_control (development run of
+2026-12-24), the path from therm and from the clr_n register through the
+32-input ones count, the subtraction and the range compare into the output
+register missed setup by 1.54 ns at the slow corner. The tree takes about
+3.7 ns there, and clr_n, which masks latch 32, is launched on the falling edge,
+so that path had half a cycle. No port budget mends it. The output register
+loads the thermometer on the third edge after the one that raises done, so the
+taps have settled long before, and the SDC now checks these paths one period
+late with hold unchanged. The logic bench holds that assumption: at every
+result load the thermometer and clr_n must have been steady since 2.5 ns after
+the edge two cycles earlier, and they were at least 13.6 ns steady in every
+load of the bench.
+
+28. fire against the falling clock gate
+=======================================
+
+With fire budgeted at 1.5 ns, the path from fire to the gate of the falling-edge
+clock gate missed setup by 0.56 ns at the slow corner. arm rises on the falling
+edge inside the fire cycle, so fire has half a period, and the gate's clock pin
+sees about 0.45 ns less latency than the registers. fire is now budgeted as the
+sequencer flip-flop's clock-to-output at slow (0.4 ns) plus 0.6 ns for its
+wire across the array, 1.0 ns in all, and repair closes the path with 0.05 ns
+to spare. That margin is small and is set by the design, so a later change to
+arm's timing must keep this path in view.
+
+29. Testbench dither count off by two
+=====================================
+
+Once the logic testbench drove the real-number line model, its dither check
+read 24 up and 26 down corrections. The first dither reference repeated the
+setting of the window before it, so one outcome came twice. Dither now starts
+from the line's last setting, and the check passes unchanged.

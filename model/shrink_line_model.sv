@@ -55,7 +55,20 @@ module shrink_line_model (
         propagate(rise_time);
     end
 
-    always @(negedge pulse) fall_time = $realtime;
+    // The width that each tap sees, for benches that compare the line's
+    // shrink with transistors. Taps that the pulse does not reach keep a
+    // width at or below zero.
+    real tap_width_ps [1:32];
+
+    always @(negedge pulse) begin
+        real shrink;
+        fall_time = $realtime;
+        shrink    = 0.0;
+        for (int j = 1; j <= 32; j++) begin
+            shrink += shrink_ps[j];
+            tap_width_ps[j] = fall_time - rise_time - shrink;
+        end
+    end
 
     // The rising edge reaches tap j after the summed rise delays. If the
     // input is still high then, the pulse is surely wider than any
