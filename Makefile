@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/crossings.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all test pytest signoff frame shrink startup supply power capture logic agree model crossings
+.PHONY: all test pytest signoff frame shrink startup supply power capture logic agree model plots crossings
 
 all: rtl layout
 
@@ -34,6 +34,12 @@ signoff: rtl layout
 # One bench at one corner
 frame shrink startup supply power capture logic agree model: rtl
 	signoff sim signoff/radarcolumn.toml $@ --corner $(CORNER)
+
+# Datasheet plots from a sign-off run's folders (doc/plots.py)
+RUN ?= local
+
+plots:
+	python3 doc/plots.py $(RUN) build/signoff/radarcolumn
 
 # Crossings of the specification's ranges, outside CI (doc/crossings.rst)
 CROSSINGS := ff_hot_low ff_wcs ss_bcs

@@ -491,3 +491,26 @@ Once the logic testbench drove the real-number line model, its dither check
 read 24 up and 26 down corrections. The first dither reference repeated the
 setting of the window before it, so one outcome came twice. Dither now starts
 from the line's last setting, and the check passes unchanged.
+
+30. Model table off the line
+============================
+
+The agree bench's first table stage, driven by a kit buffer through one stage
+and loaded by one, shrank 2.5% more than a stage inside the line. Behind a
+3 kOhm source both the table stage and the line then coupled onto their own
+vbias, and the line shrank 3.8% less than the table. A linear interpolation of
+the shrink between table points 50 mV apart erred by up to 4.9% (development
+runs of 2026-12-24). The table stage now has two drive and two load stages,
+vbias is held through 10 Ohm in both decks, and the shrink is interpolated as a
+cubic in its logarithm, which leaves the model within 0.4% of the line at every
+corner in run T.
+
+31. Planted tap-wire fault voided its run
+=========================================
+
+With every tap wire at 10 fF, the first agree bench's line fell after its run
+had ended, and the failed measurement voided the run, which sign-off does not
+count as a catch. The tap widths are now read from a raw file, the figure uses
+the deepest tap whose pulse is whole, and the run lasts twice the table's fall
+delay longer. The fault then fails the agree row at every corner (28.6 to 36.1%
+in run T's fault runs).

@@ -45,6 +45,17 @@ def read_code_widths(path):
     return np.array(rows)
 
 
+def finish(figure, title, name):
+    top, bottom = figure.axes
+    top.legend(ncol=4, fontsize="small")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    top.set_title(title, fontsize="medium")
+    figure.text(0.99, 0.005, "doc/plots.py", ha="right", fontsize="x-small", color="grey")
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=90)
+
+
 def linearity(folder, run):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
     for corner in CORNERS:
@@ -54,13 +65,7 @@ def linearity(folder, run):
     top.set_ylabel("DNL (LSB)")
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("latches set k")
-    top.legend(ncol=4, fontsize="small")
-    for axes in (top, bottom):
-        axes.grid(alpha=0.3)
-    top.set_title(f"Fine-code DNL and INL, mismatch sample 1, schematic line (run {run})", fontsize="medium")
-    figure.text(0.99, 0.005, "doc/plots.py", ha="right", fontsize="x-small", color="grey")
-    figure.tight_layout()
-    figure.savefig(DOC / "linearity.png", dpi=90)
+    finish(figure, f"Fine-code DNL and INL, mismatch sample 1, schematic line (run {run})", "linearity.png")
 
 
 def acquisition(folder, run):
@@ -80,13 +85,7 @@ def acquisition(folder, run):
     bottom.set_ylabel("line length (ns)")
     bottom.set_xlabel("time from the supply ramp (ns)")
     bottom.set_ylim(3.5, 7.0)
-    top.legend(ncol=4, fontsize="small")
-    for axes in (top, bottom):
-        axes.grid(alpha=0.3)
-    top.set_title(f"Acquisition in the frame bench, schematic line (run {run})", fontsize="medium")
-    figure.text(0.99, 0.005, "doc/plots.py", ha="right", fontsize="x-small", color="grey")
-    figure.tight_layout()
-    figure.savefig(DOC / "acquisition.png", dpi=90)
+    finish(figure, f"Acquisition in the frame bench, schematic line (run {run})", "acquisition.png")
 
 
 def main():

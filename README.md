@@ -1,12 +1,14 @@
 # radarcolumn
 
-radarcolumn is one column of a direct time-of-flight lidar image sensor on IHP
-SG13G2. It turns the time from a laser edge to the first stop from its SPAD pixel
-into a 13-bit code with a 156.25 ps LSB over 1.28 us, from a 1.2 V core supply in
-sg13_lv devices. An 8-bit coarse counter with a carry counts whole periods of the
-200 MHz clock. A pulse-shrinking delay line of 32 static CMOS stages interpolates
-the stop's fraction of the last period in 5 fine bits, and a delay-locked loop
-holds the line's total shrink to one clock period with no trim.
+radarcolumn is a time-to-digital converter (TDC): one column of a direct
+time-of-flight lidar image sensor on IHP SG13G2. It turns the time from a laser
+edge to the first stop from its SPAD pixel into a 13-bit code with a 156.25 ps
+LSB over 1.28 us, from a 1.2 V core supply in sg13_lv devices. An 8-bit coarse
+counter with a carry counts whole periods of the 200 MHz clock. A
+pulse-shrinking delay line of 32 static CMOS stages interpolates the stop's
+fraction of the last period in 5 fine bits, and a delay-locked loop holds the
+line's total shrink to one clock period with no trim. The datasheet is
+doc/datasheet.rst.
 
 ## 1. Design
 
@@ -48,28 +50,62 @@ clock-gated with sg13g2_lgcp_1, and only the latches of four clock gates see
 every edge. The coarse counter's two low bits take every counted edge and its
 upper bits only the carries.
 
+A real-number SystemVerilog model in model/ stands for the line and the loop
+where a transistor run would be too long for CI. Its bench takes every parameter
+from block runs at the same corner (the stage's shrink and rise delay at five
+starving-gate voltages, the latch thresholds and their mismatch, the offset and
+capture point of the interval generator, the pump steps and the follower's gain
+and time constant) and gives code-density DNL and INL, full-range linearity over
+all 8192 codes, 1024-shot averaging and a yield over 128 mismatch seeds. The agree
+bench holds the model against the transistor line at a fixed starving-gate
+voltage. tdc_control has a self-checking testbench around the model's line, and
+goes through the kit's stock OpenROAD flow by one script in flow/.
+
 ## 2. Results
 
-Run R is `.ci/run` of commit c84910b on a clean clone with an empty HOME, on an
-8-core machine that gives its processor as AMD EPYC, started at 00:48 UTC on
-2026-12-24. Every figure below comes from the schematic with estimated wire
-loads. The drawn line passes its own sign-off (section 5) but is not yet in the
-column's benches. The table gives each row of the specification with its limit.
+Run T is `.ci/run` of commit 59aed63 on a clean clone with an empty HOME, on an
+8-core machine that gives its processor as AMD EPYC, started at 09:12 UTC on
+2026-12-24 with nothing else running. The transistor figures come from the
+schematic with estimated wire loads. The drawn line passes its own sign-off
+(section 5) but is not yet in the column's benches. The model's figures come
+from the real-number model with parameters from block runs at the same corner,
+and the logic figures from the RTL in Icarus and the routed control. The table
+gives each row of the specification with its limit. Every figure that run T
+shares with run R, the last clean-clone run before the model, the logic bench
+and the flow joined, is the same to the printed digit.
 
-| Row | Limit | tt | ff_cold | ss_hot | ss_cold | Run | Status |
+| Row | Limit | tt | ff_cold | ss_hot | ss_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| lsb_ps (frame) | 140.4 to 171.6 | 154.18 | 152.50 | no lock | no lock | R | pending |
-| lock_cycles (frame) | 400 | 188.6 | 58.5 | no lock | no lock | R | pending |
-| dither_ps (frame) | 50 | 37.90 | 126.33 | no lock | no lock | R | pending |
-| step_ps (frame) | 20 | 23.57 | 118.01 | 78.87 | 48.34 | R | pending |
-| interval_error_lsb (frame, tt) | 2 | 0.518 | | | | R | met |
-| interval_error_lsb (frame) | 2 | 0.518 | 0.445 | 6.535 | 4.429 | R | pending |
-| dnl_lsb (shrink, worst of 8) | 0.6 | 0.24 | 0.32 | 0.30 | 0.29 | R | met |
-| inl_lsb (shrink, worst of 8) | 1 | 0.46 | 0.51 | 0.57 | 0.58 | R | met |
-| settle_ns (startup) | 500 | 0 | 77.5 | 252.5 | 47.5 | R | met |
-| code_move_lsb (supply) | 1 | 0 | | | | R | met |
-| column_uw (power) | 500 | 371.15 | | | | R | met |
-| dnl stretch | 0.3 | 0.238 | 0.320 | 0.299 | 0.291 | R | printed, missed at ff_cold |
+| lsb_ps (frame) | 140.4 to 171.6 | 154.18 | 152.50 | no lock | no lock | schematic | pending |
+| lock_cycles (acquire) | 400 | | | | | no bench yet | pending |
+| dither_ps (frame) | 50 | 37.90 | 126.33 | no lock | no lock | schematic | pending |
+| step_ps (steps) | 20 | | | | | no bench yet | pending |
+| interval_error_lsb (frame, tt) | 2 | 0.518 | | | | schematic | met |
+| interval_error_lsb (frame) | 2 | 0.518 | 0.445 | withheld | 4.429 | schematic | pending |
+| dnl_lsb (shrink, worst of 8) | 0.6 | 0.24 | 0.32 | 0.30 | 0.29 | schematic | met |
+| inl_lsb (shrink, worst of 8) | 1 | 0.46 | 0.51 | 0.57 | 0.58 | schematic | met |
+| settle_ns (startup) | 500 | 0 | 77.5 | 252.5 | 47.5 | schematic | met |
+| code_move_lsb (supply) | 1 | 0 | | | | schematic | met |
+| column_uw (power) | 500 | 371.15 | | | | schematic and gate netlist | met |
+| shrink_error_pct (agree) | 5 | 0.191 | 0.244 | 0.343 | 0.395 | model against schematic | met |
+| failures (logic) | 0 | 0 | | | | RTL and line model | met |
+| reset_unknowns (logic) | 0 | 0 | | | | RTL, Icarus | met |
+| setup_slack_ns (flow) | at least 0 | 0.0505 | | | | routed control | met |
+| hold_slack_ns (flow) | at least 0 | 0.1191 | | | | routed control | met |
+| violations (flow) | 0 | 0 | | | | routed control | met |
+| dnl stretch (shrink) | 0.3 | 0.238 | 0.320 | 0.299 | 0.291 | schematic | printed, missed at ff_cold |
+| inl_avg_lsb stretch (model) | 0.1 | 0.0968 | 0.0893 | 0.0906 | 0.0901 | model | printed, met |
+
+The lock row now reads the acquire bench and the step row the steps bench,
+which start from power-up and from known loop-node voltages with a tighter
+integration setting. Neither bench is built, so both rows fail for want of a
+figure and stay in signoff/pending. The frame still prints its own lock and step
+figures: lock at cycle 188.6 at tt and 58.5 at ff_cold and none at the slow
+corners, and a largest step of 23.57 ps at tt, 118.01 ps at ff_cold, 78.87 ps at
+ss_hot and 48.34 ps at ss_cold. At ss_hot the frame withholds the interval error,
+because the stop of its second conversion landed 115 ps from its clock edge
+against the 100 ps that the frame allows. Its first conversion read 6.535 LSB
+off, with the loop unlocked.
 
 The frame also prints the line at the preset release (5.60 ns at tt, 4.85 ns at
 ff_cold, 6.93 ns at ss_cold and beyond 10.6 ns at ss_hot) and the idle shift,
@@ -77,10 +113,8 @@ the change from the last probe before a conversion to the first reference after
 it (8.9 ps at tt, 147.2 ps at ff_cold, 35.3 ps at ss_hot and 10.3 ps at ss_cold
 against a budget of 15 ps). An up correction moves the loop node by +0.2595 mV
 and a down correction by -0.2193 mV at tt (+0.3264 and -0.2991 mV at ff_cold).
-The frame's figures moved from run Q with the capture point's fix in
-interval_gen, most at ff_cold, where they carry the integration error of
-doc/failures.rst, note 22 (step 71.72 to 118.01 ps, dither 156.45 to 126.33 ps,
-idle shift 81.2 to 147.2 ps).
+At ff_cold the frame's figures carry the integration error of
+doc/failures.rst, note 22.
 
 The shrink bench measures, in the same ngspice session and mismatch draw as the
 tap widths, the capture point of the end flip-flop and the set threshold of each
@@ -88,7 +122,7 @@ latch, and counts both in the code widths of dnl_lsb and inl_lsb. The capture
 point is found by bisecting the stop's lead on a clock edge to 2 ps. The
 thresholds are estimates, taken on copies of the 32 latches, each behind a drive
 stage of its own in the same draw, and not on the line's own latches. The table
-gives the spread over the eight samples of each corner in run R, with
+gives the spread over the eight samples of each corner in run T, with
 s1 - |delta|, the highest capture point that leaves the boundary code whole.
 
 | Figure | tt | ff_cold | ss_hot | ss_cold |
@@ -99,14 +133,9 @@ s1 - |delta|, the highest capture point that leaves the boundary code whole.
 | delta (ps) | -51.28 to -23.39 | -57.38 to -19.58 | -45.56 to 11.40 | -39.51 to 31.12 |
 
 The capture point lies between 0 and s1 - |delta| in every sample, 5.1 ps under
-its bound in the closest one (ss_hot). In run Q, before the end clock carried
-its extra load, it lay beyond the bound in one sample at ss_hot and two at
-ss_cold (doc/failures.rst, note 26). delta spans more in run R than in run Q
-(-57.38 to +31.12 ps against -39.76 to +40.36 ps), and whether the two devices
-added to interval_gen changed each sample's mismatch draw was not checked. The
-threshold spread is over its 8 ps budget at both slow
-corners, and delta over its 23 ps budget at every corner. Both stay in
-signoff/pending.
+its bound in the closest one (ss_hot). The threshold spread is over its 8 ps
+budget at both slow corners, and delta over its 23 ps budget at every corner.
+Both stay in signoff/pending.
 
 The power bench runs the 2 us frame as two windows side by side, both from the
 lock voltage: the first microsecond with the conversion, and 500 ns of
@@ -115,19 +144,26 @@ in lock is stationary (doc/failures.rst, note 23). The analog column takes
 222.40 uW in the conversion window and 309.50 uW in the calibration window, and
 tdc_control 127.0 and 83.4 uW from OpenSTA, with the activity that the
 gate-level control dumped in each window. The frame's mean is 265.95 uW analog
-and 105.20 uW logic, 371.15 uW in all, under the plan's 400 uW at typical.
+and 105.20 uW logic, 371.15 uW in all.
 
 The supply bench gave code 3841 at 1.08, 1.2 and 1.32 V, with the stop 307, 255
 and 221 ps after its clock edge and the line at 4.995, 4.951 and 4.956 ns, so
-the code does not move. In runs O and Q it moved by one at 1.32 V. The start-up
-bench gives a vbias time constant of 0.64 ns at tt, 0.60 ns at ff_cold, 0.72 ns
-at ss_hot and 0.46 ns at ss_cold, inside the 1 ns budget, and the settled loop
-node held for 1.3 us droops by the equivalent of 0.31 ps of line length at tt
-and at most 1.27 ps (ff_cold). The slow corners still do not lock, because the
-replica preset sits 54 to 57 mV below the lock voltage there (doc/failures.rst,
-notes 15, 19 and 20). The reasons for each unmet row are in signoff/pending, and
-the design failures met on the way are in doc/failures.rst. The crossings of the
-ranges that the corners leave out are in doc/crossings.rst.
+the code does not move. The slow corners still do not lock, because the replica
+preset sits 54 to 57 mV below the lock voltage there (doc/failures.rst, notes
+15, 19 and 20).
+
+The model bench gives, beside the averaged INL, the model's own code-density DNL
+and INL of the fine codes (at most 0.29 and 0.35 LSB over the corners), its
+full-range INL over all 8192 codes (0.31 LSB at tt, at most 0.50 at ss_cold),
+and a yield of 128 of 128 mismatch seeds inside both rows at every corner. The
+averaged INL is taken with a photon spread of 425 ps rms (a 1 ns FWHM laser
+pulse), and every target draws the same 1024 photon offsets, so that the noise
+of each mean (0.085 LSB rms, printed beside the figure) does not stand in the
+INL. With fresh offsets for every target the figure was about 0.28 LSB at every
+corner. The agree bench compares the model with the transistor line at 0.6 V on
+the starving gates, where the line shrinks 102.8 ps a stage at tt. The reasons
+for each unmet row are in signoff/pending, the design failures met on the way
+in doc/failures.rst, and the crossings of the ranges in doc/crossings.rst.
 
 ## 3. Sign-off
 
@@ -143,40 +179,56 @@ drawn line):
 
     make test
 
-The main job, the frame bench at the typical corner with its figures printed:
+The main job, the frame bench at the typical corner with its figures printed,
+takes about 50 minutes on one core:
 
     make frame CORNER=tt
 
 Any other bench runs the same way (`make shrink`, `make startup`, `make supply`,
-`make power`, and `make capture` for the end flip-flop's capture point, which
-no row names). `make crossings` runs the block benches at the crossings of the
-ranges (doc/crossings.rst), outside CI.
+`make power`, `make agree`, `make model`, `make logic`, and `make capture` for
+the end flip-flop's capture point, which no row names). A bench run by make
+exits non-zero while any of its rows misses, after printing every figure, so
+`make frame` ends with make's error while the dither row is open. `make flow`
+runs the control through the OpenROAD flow, `make crossings` runs the block
+benches at the crossings of the ranges (doc/crossings.rst), outside CI, and
+`make plots RUN=T` draws the datasheet's plots from a sign-off run's folders.
 
-The table gives the length of each bench's runs in run S, `.ci/run` of commit
-60bea21 on a clean clone with an empty HOME, which ran alone on the machine
-from 02:00 UTC on 2026-12-24 and gave the same figures as run R in its report
-(60bea21 changes only how the shrink bench checks its searches). The CPU and
-wall minutes were read from `ps` every 15 s for each ngspice process. signoff
-runs the corners and samples side by side on up to eight processes, and the
-whole of .ci/run took 63 minutes (3802 s), inside the plan's 75 minutes. Run R
-took 68 minutes while it shared the cores, run Q 64 minutes and run O, before
-the shrink bench measured the capture point and the thresholds, 56 minutes.
-The frame at ff_cold is the critical path. The machine's speed class was not
-measured apart from these runs. Its frame at tt takes about 7.6 s of CPU a
-clock cycle, close to the 6 to 10 s that the plan gives for the slower machine.
+Four planted faults sit in tests/faults/ as patches that sign-off applies to a
+copy, and each was caught in run T. The table lists them.
 
-| Bench | Runs in CI | CPU minutes a run, run S | Wall minutes a run, run S |
+| Fault | Slip | Caught by, run T |
+|---|---|---|
+| bias_startup.patch | the gate of bias_ref's start-up device tied to vss | startup row, 1140.1 ns at ss_cold |
+| line_tap_wire.patch | every tap wire of the line given the 10 fF of a q wire | agree row, 28.6 to 36.1% at every corner |
+| encoder_latch_32.patch | the encoder's ones count stops at latch 31 | logic_bench row, 3 failures |
+| layout_tap_wire.patch | one tap wire left off in the layout script | LVS of shrink_line |
+
+The table gives the CPU minutes of each bench in run T, read from `ps` every
+15 s for each simulator process, so processes shorter than 15 s are missed
+(484.6 of the 499 CPU minutes that /usr/bin/time counted for the whole run).
+signoff runs the corners and samples side by side on up to eight processes, and
+the whole of .ci/run took 74 minutes (4445 s) and 499 CPU minutes, inside the
+85 minutes and 650 CPU minutes of the budget. The frame at ff_cold is the
+critical path. The machine's frame costs 8.5 s of CPU a clock cycle at tt and
+10.1 s at ff_cold, at or above the 7.6 and 9 s of the slower machine class, so
+it is taken to be the slower machine.
+
+| Bench | Runs in CI | CPU minutes, run T | Wall minutes, run T |
 |---|---|---|---|
-| frame (350 cycles) | 4 corners | 44.5 at tt, 52.3 at ff_cold, 34.1 at ss_hot, 40.4 at ss_cold | 45.6, 53.7, 35.0, 41.6 |
-| shrink | 4 corners, 8 samples | 2.9 to 5.3 a sample, 4.2 on average | 2.8 to 5.4 a sample |
-| startup | 4 corners | 1.1 to 1.6 | 1.0 to 1.8 |
-| supply | tt, three supplies side by side | 58.9 for the three | 20.7 |
-| power | tt, lock search then two windows side by side | 1.9, then 14.5 and 22.2 | 2.0, then 22.2 |
-| shrink_line (DRC, LVS, extraction, one row) | 4 corners | 1.0 to 1.2 for the row | under 3 in all |
-| planted faults | startup at 4 corners, layout by LVS | 1.6 a corner | 1.9 |
+| frame (350 cycles) | 4 corners | 49.6 at tt, 59.2 at ff_cold, 38.1 at ss_hot, 45.2 at ss_cold | 51.8, 61.3, 38.8, 47.0 |
+| shrink | 4 corners, 8 samples | 3.4 to 6.8 a sample, 4.9 on average | 9.2 to 14.5 a corner |
+| startup | 4 corners | 1.8 to 1.9 | 1.8 to 2.0 |
+| supply | tt, three supplies side by side | 64.5 for the three | 24.0 |
+| power | tt, lock search then two windows side by side | 41.9 | 27.3 |
+| agree | 4 corners | 0.4 to 0.8 | 0.5 to 1.0 |
+| model | 4 corners | 0.7 to 1.1 | 1.2 to 1.5 |
+| logic | once | under 0.1 | under 0.1 |
+| flow | once, two cores | 1.8 | 2.8 |
+| shrink_line (DRC, LVS, extraction, one row) | 4 corners | 0.9 to 1.2 for the row | under 3 in all |
+| planted faults | startup and agree at 4 corners, logic once, layout by LVS | 1.9 to 2.0 a startup corner, 0.5 to 1.0 an agree corner | 4.2 for the group |
 
-Every bench keeps to the plan's CPU minutes except the shrink samples, which
-take 4.2 minutes on average and up to 5.3 against 3.5.
+Every bench keeps to its CPU minutes in the plan except the shrink samples, which
+take 4.9 minutes on average and up to 6.8 against 3.5.
 
 ## 4. Repository
 
@@ -187,17 +239,20 @@ The table lists the folders.
 | circuits/ | one subcircuit a file, and the column top radarcolumn.sp |
 | rtl/ | tdc_control.sv, its d_cosim wrapper and the Icarus build |
 | tb/ | self-checking testbench of tdc_control |
+| model/ | the real-number SystemVerilog model of the line and loop, and its benches' tops |
+| flow/ | the OpenROAD flow settings, SDC and script for tdc_control |
 | benches/ | ngspice decks, command benches and the SPAD pixel model |
 | layout/ | the Magic script of shrink_line, its make rules and its picture's generator |
 | measure/ | Python measurement code (DNL and INL, raw files, loop and code checks) |
 | tests/ | pytest, with own inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the copy of the locked limits, radarcolumn.toml, shrink_line.toml, crossings.toml and pending |
-| doc/ | design_review.rst, failures.rst, crossings.rst and the layout picture |
+| doc/ | datasheet.rst, design_review.rst, failures.rst, crossings.rst, the plots and their generator plots.py |
 
-Python packages come from PyPI (pytest and numpy, in requirements.txt). ngspice 45,
-Icarus Verilog, Yosys, OpenSTA, Magic, KLayout, the IHP SG13G2 kit under
-$PDK_ROOT and `signoff` are taken from the machine, and .ci/run stops if one of
-the commands is missing.
+Python packages come from PyPI (pytest, numpy and, for doc/plots.py alone,
+matplotlib, in requirements.txt). ngspice 45, Icarus Verilog, Yosys, OpenSTA,
+OpenROAD with the stock flow under $FLOW_HOME, Magic, KLayout, the IHP SG13G2
+kit under $PDK_ROOT and `signoff` are taken from the machine, and .ci/run stops
+if one of them is missing.
 
 ## 5. Layout
 
