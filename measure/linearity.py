@@ -54,16 +54,32 @@ def fine_code_widths(shrinks_ps, delta_ps, thresholds_ps=None, capture_ps=0.0):
         reach += shrink
         transitions.append(reach - delta_ps + threshold - thresholds[-1])
     period = reach - delta_ps
-    transitions.sort()
+    if period <= 0:
+        raise MeasureError("a code has no width: the line is not locked")
 
-    # code widths over one period of leads
+    widths = transition_code_widths(transitions, capture_ps, period)
+    if min(widths) <= 0:
+        raise MeasureError("a code has no width: the line is not locked")
+    return widths
+
+
+def transition_code_widths(transitions, capture, period):
+    """Widths of the fine codes over one period of stop leads, from capture on.
+
+    transitions holds the lead at which each latch sets. A ones count makes the
+    code, so a code edge is a transition whatever latch gives it. The code that
+    holds leads below the first transition also holds those above the last.
+    """
+    transitions = sorted(_check_numbers(transitions, "transitions"))
+    _check_numbers([capture, period], "capture and period")
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+
     def overlap(low, high):
-        return max(0.0, min(high, capture_ps + period) - max(low, capture_ps))
+        return max(0.0, min(high, capture + period) - max(low, capture))
 
     widths = [overlap(-math.inf, transitions[0]) + overlap(transitions[-1], math.inf)]
     widths += [overlap(low, high) for low, high in zip(transitions, transitions[1:])]
-    if min(widths) <= 0:
-        raise MeasureError("a code has no width: the line is not locked")
     return widths
 
 

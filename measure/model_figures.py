@@ -4,7 +4,7 @@
 import math
 from pathlib import Path
 
-from measure.linearity import MeasureError, _check_numbers, dnl_inl, worst
+from measure.linearity import MeasureError, _check_numbers, dnl_inl, transition_code_widths, worst
 from measure.waveform import pulses
 
 FULL_PS = 300.0         # a tap pulse at least this wide has both edges apart
@@ -83,29 +83,9 @@ def error_pct(model, reference):
 
 # ---- Model runs -----------------------------------------------------------------
 
-def code_widths(transitions, capture, period):
-    """Widths of the fine codes over one period of stop leads, from capture on.
-
-    transitions holds the lead at which each latch sets. A ones count makes the
-    code, so a code edge is a transition whatever latch gives it. The code that
-    holds leads below the first transition also holds those above the last.
-    """
-    transitions = sorted(_check_numbers(transitions, "transitions"))
-    _check_numbers([capture, period], "capture and period")
-    if period <= 0:
-        raise MeasureError("the period must be positive")
-
-    def overlap(low, high):
-        return max(0.0, min(high, capture + period) - max(low, capture))
-
-    widths = [overlap(-math.inf, transitions[0]) + overlap(transitions[-1], math.inf)]
-    widths += [overlap(low, high) for low, high in zip(transitions, transitions[1:])]
-    return widths
-
-
 def seed_linearity(transitions, capture, period):
     """Worst DNL and INL of one mismatch draw, in LSB."""
-    dnl, inl = dnl_inl(code_widths(transitions, capture, period))
+    dnl, inl = dnl_inl(transition_code_widths(transitions, capture, period))
     return worst(dnl), worst(inl)
 
 

@@ -6,8 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.linearity import MeasureError
-from measure.model_figures import (averaged_inl, code_widths, copy_figures, error_pct, fold, follower,
+from measure.linearity import MeasureError, transition_code_widths as code_widths
+from measure.model_figures import (averaged_inl, copy_figures, error_pct, fold, follower,
                                    line_shrink, line_span, passing_share, pump_steps, read_columns,
                                    seed_linearity, stage_rows, table_vbias, tap_widths)
 
