@@ -227,6 +227,8 @@ it is taken to be the slower machine.
 | shrink_line (DRC, LVS, extraction, one row) | 4 corners | 0.9 to 1.2 for the row | under 3 in all |
 | planted faults | startup and agree at 4 corners, logic once, layout by LVS | 1.9 to 2.0 a startup corner, 0.5 to 1.0 an agree corner | 4.2 for the group |
 
+Run U, `.ci/run` of commit 0efb032 (README, doc, a plots target and matplotlib after 59aed63) on a clean clone with an empty HOME, started at 10:44 UTC on 2026-12-24, was green in 74 minutes (4427 s) and 506 CPU minutes, with the same verdicts as run T. Its per-bench times were not read into this table.
+
 Every bench keeps to its CPU minutes in the plan except the shrink samples, which
 take 4.9 minutes on average and up to 6.8 against 3.5.
 
