@@ -255,7 +255,8 @@ corner.
      - 0.30
      - 0.29
      - schematic
-     - met
+     - met on the schematic. Fails at ss_cold on the drawn line, in a mismatch
+       sample and with nominal devices.
    * - interpolator INL, worst of 8 samples (LSB)
      - 1
      - 0.46
@@ -263,8 +264,10 @@ corner.
      - 0.57
      - 0.58
      - schematic
-     - met
-   * - bias settled after the ramp (ns)
+     - met on the schematic. On the drawn line, DNL fails at ss_cold in a
+       mismatch sample and with nominal devices.
+   * - bias settled after the ramp, vbias within 1% of its final value, 1 us
+       and 20 us ramps (ns)
      - 500
      - 0
      - 77.5
@@ -396,8 +399,10 @@ split. The table gives each contribution at the typical corner with its source.
      - Effect on one LSB (ps)
      - Source
    * - offset delta at lock
-     - -2.07 on the mean (154.18 against 156.25)
-     - frame bench, schematic, tt
+     - -2.07 on the mean (154.18 against 156.25). On the drawn line delta is far
+       more negative at ss_cold, which widens the boundary code beyond the DNL
+       limit there (design failures, note 33).
+     - frame bench, schematic, tt, and block runs of the drawn line, ss_cold
    * - stage mismatch
      - 7.08 one sigma a stage (7.80 to 7.82 at the slow corners), 131.1 to 176.5 over
        the 256 stages of 8 samples
@@ -415,11 +420,14 @@ split. The table gives each contribution at the typical corner with its source.
 Stage mismatch moves single code widths and not their mean, and it is the
 largest term by far, which is why DNL and INL are held under mismatch. Loop
 dither and supply move every code together. The extracted line was measured
-only open-loop in its own sign-off, where it locks at 0.599 V at tt (run T) against
-0.52 V for its schematic, because each tap carries 4.2 fF of wiring against the
-2 fF estimated (doc/failures.rst, note 17). The loop absorbs such a change as long as the loop node stays
-inside its range, so its share of the LSB error after lock is a matter of delta
-and the loop node's reach, both still open (signoff/pending).
+only open-loop, in its own sign-off and in block runs. In its own sign-off it
+locks at 0.599 V at tt (run T) against 0.52 V for its schematic, because each
+tap carries 4.2 fF of wiring against the 2 fF estimated (design failures,
+note 17). The loop absorbs such a change at tt and ff_cold. At ss_hot and
+ss_cold the slower stages bring the reference to latch 32 after E2 (section
+6.1), so the drawn line cannot lock there. At tt and ff_cold the extracted
+line's share of the LSB error after lock is a matter of delta and the loop
+node's reach, both still open (signoff/pending).
 
 
 6. Timing
@@ -445,8 +453,9 @@ slot's E0. The table gives its events.
    * - E1 + Toff
      - The reference's falling edge enters the line.
    * - E0 + 32 tr
-     - The rising edge reaches tap 32, at most 7.5 ns after E0 at lock. A survivor
-       sets latch 32.
+     - The rising edge reaches tap 32, and a survivor sets latch 32, which must
+       happen before E2. With the drawn line at ss_hot and ss_cold it happens
+       after E2 at every loop-node voltage, so the loop cannot lock there.
    * - E2
      - tdc_control samples and clears latch 32, and the next reference starts.
    * - E2 to E3
@@ -470,7 +479,9 @@ registered and conv is low.
 A stop that arrives less than the capture point before a clock edge is ended by
 the following edge. It saturates the line (k = 32) and reads the same code as a
 stop just before the edge, so the capture point must lie between 0 and
-s - abs(delta).
+s - abs(delta). At ss_hot and ss_cold, a stop a few picoseconds outside the
+capture point is ended late, because the end flip-flop's clock-to-output delay
+grows near its setup time, and it reads several codes low.
 
 6.3 Power-up
 ------------
@@ -541,7 +552,9 @@ The picture is made by layout/shrink_line_png.py.
 =============
 
 The column locks and converts at tt and ff_cold, and not at the slow corners,
-where the open-loop replica preset leaves the line too far from lock. The
+where the open-loop replica preset leaves the line too far from lock. With the
+drawn line the slow corners cannot lock from any loop-node voltage, because
+latch 32 is set after E2, the clock edge that samples it (section 6.1). The
 preset servo of the next revision, the resized and drawn stage in the column,
 the front dummy stage and the acquire and steps benches are not built. Until
 they are, the rows lsb, lock, dither, step and function stay open, and

@@ -289,3 +289,37 @@ parts preset_servo and integration_setting). The table lists them.
      - The loop is broken between vbias and the amplifier's input gate, and the bench
        prints the unity-gain frequency beside the margin.
      - not yet built; the preset bench's phase margin at every corner and supply end
+
+6. Findings on the drawn line
+=============================
+
+Block runs of the extracted line in the column's setting found three cases
+that the plan did not cover. The table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 5.1
+     - At ss_hot and ss_cold the drawn line sets latch 32 after E2 at every
+       loop-node voltage, so every slot reads vanished.
+     - breaks lock
+     - none yet, and the preset servo does not cure it
+     - failure note 32, pending lock row
+   * - 5.2
+     - The Toff chain lacks the drawn tap wire, so delta falls to about -116 ps
+       at ss_cold and DNL reaches 0.765 LSB.
+     - breaks a row
+     - none yet
+     - failure note 33, pending drawn_line_dnl
+   * - 5.3
+     - At the slow corners a stop just outside the capture point is ended late
+       and reads up to 3 LSB low.
+     - no row
+     - none yet, stated in the datasheet
+     - failure note 34

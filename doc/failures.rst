@@ -7,8 +7,8 @@ radarcolumn design failures
 ===================================
 
 Each note gives what failed, its cause and its fix, in the order in which the
-failures were met. Figures name the bench and corner that showed them, and all
-come from the schematic.
+failures were met. Figures name the bench and corner that showed them, and come
+from the schematic unless a note names the drawn line.
 
 1. No lock point at ss_hot
 ==========================
@@ -514,3 +514,76 @@ count as a catch. The tap widths are now read from a raw file, the figure uses
 the deepest tap whose pulse is whole, and the run lasts twice the table's fall
 delay longer. The fault then fails the agree row at every corner (28.6 to 36.1%
 in run T's fault runs).
+
+32. Drawn line sets latch 32 after E2 at slow process
+=====================================================
+
+Block runs were made of the column's own blocks as radarcolumn.sp connects them
+(interval_gen, the extracted shrink_line, bias_ref, vbias_buffer, the control
+buffers, the q wire loads and one kit inverter input on each q), with the clock
+through a kit sg13g2_buf_4 with 50 ps edges and 20 fF, nominal devices, cal and
+arm high, and the loop node held 10 mV above the drawn line's open-loop lock
+point. At ss_hot and ss_cold the reference started at E0 survived the line, but
+tap 32 rose about 10.5 ns after E0, and latch 32's output switched at E0 +
+11.18 ns (ss_hot) and E0 + 11.20 ns (ss_cold). The buffered clock edge E2 that
+samples it came at E0 + 10.24 ns. With the loop node 250 mV above the lock
+point, latch 32 still set after E2 (E0 + 10.65 and 10.30 ns). Every slot
+therefore reads a vanished pulse, the pump only raises the loop node, and the
+loop runs to the top of its range. The whole column at ss_cold with tdc_control,
+its loop node started 32 mV above the lock point, decided up in all 14 slots.
+At tt the drawn line set latch 32 1.5 ns before E2, with tap 32 rising 8.2 ns
+after E0.
+
+At lock 32 tr = T + delta + 32 tf, so the arrival at tap 32 grows with the free
+falling edge's delay tf, and each drawn tap carries 4.2 fF of wiring against the
+2 fF estimated (note 17). The same deck with the schematic line at ss_cold set
+latch 32 before E2 near its lock point, although its tap 32 rose more than 9 ns
+after E0. The column's benches hold the schematic line and never locked at the
+slow corners because of the preset, so none of them had run a reference near
+lock at the slow corners with the drawn line. The preset servo of the plan does
+not cure this, because no loop-node voltage brings latch 32 ahead of E2. A fix
+must shorten tf at slow process or sample latch 32 later than E2. Both change
+the plan, and neither has been made, so lock and the rows after it stay open at
+ss_hot and ss_cold.
+
+33. Boundary code too wide on the drawn line at ss_cold
+=======================================================
+
+A block run measured the code widths of the extracted shrink_line with
+bias_ref, vbias_buffer, the clear buffers and the q loads as in the column,
+driven through a kit sg13g2_nor2b_1 as the generator drives it. The loop node
+was held at the open-loop lock point where the generator's own reference (T +
+Toff at the line input) just sets latch 32, every latch's edge was found by
+pulse trains to 5 ps, and DNL was taken in units of the mean code width T/32
+with the period-boundary code counted. At ss_cold in mismatch sample 2, DNL was
+0.765 LSB against 0.6, in the boundary code, which was 275.7 ps wide (INL
+0.765, inside 1). With nominal devices the boundary code at ss_cold was
+256.1 ps wide on the drawn line (DNL 0.639) against 123.3 ps on the schematic
+line (DNL 0.211). The first mismatch sample met the row at all four corners
+(0.23 to 0.43 LSB), and five more samples at tt gave 0.42 to 0.51 LSB, each
+time in the boundary code.
+
+The boundary code is s1 - delta wide. On the drawn line the tap wiring raises
+the pulse width that sets a latch, while the Toff chain in interval_gen, which
+is meant to track that threshold, does not carry the tap wire. delta therefore
+moves from about +23 ps on the schematic to about -116 ps on the drawn line at
+ss_cold, and to about -56 ps at tt. The shrink bench holds the schematic line,
+so it did not show this. The Toff chain is to carry the drawn tap's wire load,
+so that Toff' tracks the drawn latch's threshold. That change has not been
+made, and DNL on the drawn line stays open.
+
+34. Stop just outside the capture point read low at slow process
+================================================================
+
+A block run of the column body at the drawn line's lock point stepped the stop,
+from a kit buffer, from 120 ps before a clock edge to 40 ps after it. At ss_hot
+and ss_cold, once the stop's lead came within a few tens of picoseconds of the
+capture point, the end flip-flop's clock-to-output delay grew, and the pulse
+grew with it, by 357 ps at a lead of 5.1 ps at ss_hot and by 409 ps at 10.5 ps
+at ss_cold. The code fell by up to 2 LSB (ss_hot) and 3 LSB (ss_cold) over
+about 10 ps of stop time, and returned to the boundary code once the stop was
+inside the capture point. At tt and ff_cold the pulse grew by at most 38 and
+11 ps, and the code held. The capture bench bisects only the lead at which the
+following edge takes the stop, so it did not see this window. No row is missed,
+because DNL and INL are code-density rows and the window is about 10 ps of stop
+time. The circuit is unchanged, and the datasheet states the behaviour.

@@ -82,9 +82,9 @@ and the flow joined, is the same to the printed digit.
 | step_ps (steps) | 20 | | | | | no bench yet | pending |
 | interval_error_lsb (frame, tt) | 2 | 0.518 | | | | schematic | met |
 | interval_error_lsb (frame) | 2 | 0.518 | 0.445 | withheld | 4.429 | schematic | pending |
-| dnl_lsb (shrink, worst of 8) | 0.6 | 0.24 | 0.32 | 0.30 | 0.29 | schematic | met |
-| inl_lsb (shrink, worst of 8) | 1 | 0.46 | 0.51 | 0.57 | 0.58 | schematic | met |
-| settle_ns (startup) | 500 | 0 | 77.5 | 252.5 | 47.5 | schematic | met |
+| dnl_lsb (shrink, worst of 8) | 0.6 | 0.24 | 0.32 | 0.30 | 0.29 | schematic | met on the schematic, fails at ss_cold on the drawn line in a mismatch sample and with nominal devices |
+| inl_lsb (shrink, worst of 8) | 1 | 0.46 | 0.51 | 0.57 | 0.58 | schematic | met on the schematic, and on the drawn line DNL fails at ss_cold in a mismatch sample and with nominal devices |
+| settle_ns (startup): bias settled after the ramp, vbias within 1% of its final value, 1 us and 20 us ramps (ns) | 500 | 0 | 77.5 | 252.5 | 47.5 | schematic | met |
 | code_move_lsb (supply) | 1 | 0 | | | | schematic | met |
 | column_uw (power) | 500 | 371.15 | | | | schematic and gate netlist | met |
 | shrink_error_pct (agree) | 5 | 0.191 | 0.244 | 0.343 | 0.395 | model against schematic | met |
@@ -150,7 +150,9 @@ The supply bench gave code 3841 at 1.08, 1.2 and 1.32 V, with the stop 307, 255
 and 221 ps after its clock edge and the line at 4.995, 4.951 and 4.956 ns, so
 the code does not move. The slow corners still do not lock, because the replica
 preset sits 54 to 57 mV below the lock voltage there (doc/failures.rst, notes
-15, 19 and 20).
+15, 19 and 20). With the drawn line the slow corners cannot lock from any
+loop-node voltage, because latch 32 is set after the clock edge that samples it
+(datasheet, section 6.1, and design failures, note 32).
 
 The model bench gives, beside the averaged INL, the model's own code-density DNL
 and INL of the fine codes (at most 0.29 and 0.35 LSB over the corners), its
