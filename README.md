@@ -231,6 +231,19 @@ it is taken to be the slower machine.
 
 Run U, `.ci/run` of commit 0efb032 (README, doc, a plots target and matplotlib after 59aed63) on a clean clone with an empty HOME, started at 10:44 UTC on 2026-12-24, was green in 74 minutes (4427 s) and 506 CPU minutes, with the same verdicts as run T. Its per-bench times were not read into this table.
 
+Run AA, `.ci/run` of commit 1c9f8e0 on a clean clone with an empty HOME, started
+at 19:18 UTC on 2026-12-25 on an 8-core machine that gives its processor as AMD
+EPYC, with nothing else running but a `ps` sampler from its 67th minute, was
+green in 112 minutes (6702 s) and 765 CPU minutes. Every row figure and verdict
+was the same as in run T, and every planted fault was caught. That machine is
+1.5 to 1.7 times slower than run T's. Its frame took 74.0 CPU minutes at tt,
+89.4 at ff_cold and 70.0 at ss_cold, which is 12.7 and 15.3 s of CPU a clock
+cycle at tt and ff_cold, and a shrink sample took 8.3 wall minutes on average
+and up to 11.2. The run ended 8 minutes inside CI's limit of 7200 s. It is over
+the 85 minutes and 650 CPU minutes of the budget, which are booked for a machine
+class whose frame costs 7.6 and 9 s a cycle, so signoff/pending lists CI's time
+(ci_time).
+
 Every bench keeps to its CPU minutes in the plan except the shrink samples, which
 take 4.9 minutes on average and up to 6.8 against 3.5.
 
