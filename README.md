@@ -244,8 +244,33 @@ the 85 minutes and 650 CPU minutes of the budget, which are booked for a machine
 class whose frame costs 7.6 and 9 s a cycle, so signoff/pending lists CI's time
 (ci_time).
 
-Every bench keeps to its CPU minutes in the plan except the shrink samples, which
-take 4.9 minutes on average and up to 6.8 against 3.5.
+Run AB, `.ci/run` of commit b15c8cd (documents after 1c9f8e0) on a clean clone
+of main with an empty HOME on the same machine, started at 21:14 UTC, was green
+in 109 minutes (6534 s) and 746 CPU minutes (user time from /usr/bin/time),
+with the same figures and verdicts as run AA. The table gives each bench's CPU
+minutes on that machine. Run AA was sampled per bench only from its 67th
+minute and run AB not at all, so the shrink samples and the drawn line's sign-off come from the first
+half hour of run AC, a third clean-clone run of b15c8cd whose processes were
+read from `ps` every 5 s and which was stopped before it ended. A process
+shorter than the sampling interval is missed, and a figure marked wall is read
+from the times of a run's files.
+
+| Bench | Runs in CI | CPU minutes on this machine | Run |
+|---|---|---|---|
+| frame (350 cycles) | 4 corners | 74.0 at tt, 89.4 at ff_cold, 70.0 at ss_cold, about 60 wall at ss_hot | AA |
+| shrink | 4 corners, 8 samples | 5.8 to 8.4 a sample, 7.0 on average, over the 14 tt and ss_hot samples that ended | AC |
+| startup | 4 corners | 2.8 to 3.2, about 3 wall at tt | AA |
+| supply | tt, three supplies side by side | 93.0 for the three, lock searches included | AA |
+| power | tt, lock search then two windows side by side | 59.6 | AA |
+| agree | 4 corners | 1.0 to 1.7 | AA |
+| model | 4 corners | 2.1 to 2.5 | AA |
+| flow | once | about 3 | AA |
+| logic | once | not sampled | |
+| shrink_line row | 4 corners | 1.8 to 2.3 | AC |
+| planted faults | startup and agree at 4 corners, logic once, layout by LVS | 2.4 to 2.7 a startup corner, 0.7 to 1.4 an agree corner | AA |
+
+In run T every bench kept to its CPU minutes in the plan except the shrink samples, which
+took 4.9 minutes on average and up to 6.8 against 3.5.
 
 ## 4. Repository
 
